@@ -1,0 +1,100 @@
+* ic - gm*UT/ID of ota1's input pair at the corner and at 27 C: constant exactly when its inversion coefficient is (row ic_drift)
+* CLK held and CMFB1 closed; a 0 V source between o1p and o1n takes the differential short-circuit current.
+.include cells/ccia.spice
+
+* supply: an ideal follower of a 100 us RC rise, clamped at the corner's supply once the rise has
+* passed 95 % (about 300 us), so the transient operating point (optran) powers the chip up from zero
+* with the clock held and every measurement sees exactly {vdd}; no drop, no noise
+vsup sup 0 {vdd}
+Rsup sup ramp 10k noisy=0
+Csup ramp 0 10n
+Esup vdd 0 vol='min(1.05 * v(ramp), {vdd})'
+vss vss 0 0
+vt4 trim4 0 {vdd}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
+Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold reg reg vdd vss iref
+Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss clkgen
+Xcore inp inn outp outn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold p1 p1b p2 p2b d1 d1b d2 d2b
++ vdd_tail cmfb1 cmfb1 vdd vss core
+Xota2 o1p o1n outp outn vref1 isrc3 cmfb2 cmfb2 vdd vss ota2
+vimon imon 0 0
+Rtemp tsense 0 1k
+
+* tail current from its own pin
+vtail vdd vdd_tail 0
+* differential short-circuit current of ota1
+vshort o1p o1n 0
+
+* bridge: 1 kOhm each side, 1 kHz is far above the bias network's corner
+vcm bcm 0 {vdd/2}
+vsig bp bcm dc 0 ac 1
+Rbp bp inp 1k
+Rbn bcm inn 1k
+
+* clock held low
+vclk clks 0 0
+Rclk clks clk 1k
+
+Cop outp 0 10p
+Con outn 0 10p
+
+.control
+* operating point: a 600 us power-up with the sources at their t = 0 values (the clock held low)
+* until the hold timer has run out (about 360 us at ss_cold); Newton alone does not converge on the
+* bias element's weak inversion, and optran steps above 100 ns stop now and then at the PTAT core.
+* ngspice forgets optran on reset, so it follows each reset.
+optran 0 0 0 100n 600u 0
+op
+let hold_op = v(hold)
+let vg_off_mv = 1e3 * (v(xcore.vgp) - v(xcore.vcmi))
+echo "op_hold_v = $&hold_op"
+echo "op_vgp_minus_vcmi_mv = $&vg_off_mv"
+if hold_op > 0.5
+  echo "error: the power-up switch is closed at the operating point (hold $&hold_op V)"
+  quit 1
+end
+
+* at the corner's temperature
+let t_hot = @rtemp[temp]
+set t_hot = "$&t_hot"
+let id_t = i(vtail) / 2
+set id_t = "$&id_t"
+let o1cm_t = v(o1p)
+let cmfb1_t = v(cmfb1)
+echo "o1_cm_v = $&o1cm_t"
+echo "cmfb1_v = $&cmfb1_t"
+ac lin 1 1k 1k
+let gm_t = 2 * mag(i(vshort) / v(xcore.vgp, xcore.vgn))
+let ic_t = gm_t * 8.617333e-5 * (($t_hot) + 273.15) / ($id_t)
+set ic_t = "$&ic_t"
+let id_ua = 1e6 * ($id_t)
+let gm_us = 1e6 * gm_t
+echo "gm_ut_id = $&ic_t"
+echo "pair_id_ua = $&id_ua"
+echo "pair_gm_us = $&gm_us"
+
+* again at 27 C
+* the deck's .temp comes back on reset, so the option follows it
+reset
+optran 0 0 0 100n 600u 0
+option temp=27
+op
+let hold_27 = v(hold)
+if hold_27 > 0.5
+  echo "error: the power-up switch is closed at the 27 C operating point (hold $&hold_27 V)"
+  quit 1
+end
+let id_r = i(vtail) / 2
+set id_r = "$&id_r"
+ac lin 1 1k 1k
+let gm_r = 2 * mag(i(vshort) / v(xcore.vgp, xcore.vgn))
+let ic_r = gm_r * 8.617333e-5 * 300.15 / ($id_r)
+
+let ic_drift_pct = 100 * abs(($ic_t) / ic_r - 1)
+echo "ic_drift_pct = $&ic_drift_pct"
+echo "gm_ut_id_27 = $&ic_r"
+.endc
+.end

@@ -1,0 +1,53 @@
+* noise - input-referred noise of ccia at 100 kHz with CLK held, an estimate from .noise (row noise)
+* ngspice has no periodic noise analysis: the choppers are held in one phase, and the figure
+* includes the 1 kOhm bridge resistors.
+.include cells/ccia.spice
+
+* supply: an ideal follower of a 100 us RC rise, clamped at the corner's supply once the rise has
+* passed 95 % (about 300 us), so the transient operating point (optran) powers the chip up from zero
+* with the clock held and every measurement sees exactly {vdd}; no drop, no noise
+vsup sup 0 {vdd}
+Rsup sup ramp 10k noisy=0
+Csup ramp 0 10n
+Esup vdd 0 vol='min(1.05 * v(ramp), {vdd})'
+vss vss 0 0
+Xdut inp inn outp outn clk vdd 0 0 0 0 imon vdd vss ccia
+vimon imon 0 0
+
+* bridge: 1 kOhm source on each side, the signal on the p side
+vcm bcm 0 {vdd/2}
+vsig bp bcm dc 0 ac 1
+Rbp bp inp 1k
+Rbn bcm inn 1k
+
+* clock held low: p2 and d2 phases on
+vclk clks 0 0
+Rclk clks clk 1k
+
+* loads
+Cop outp 0 10p
+Con outn 0 10p
+
+.control
+* operating point: a 600 us power-up with the sources at their t = 0 values (the clock held low)
+* until the hold timer has run out (about 360 us at ss_cold); Newton alone does not converge on the
+* bias element's weak inversion, and optran steps above 100 ns stop now and then at the PTAT core.
+* ngspice forgets optran on reset, so it follows each reset.
+optran 0 0 0 100n 600u 0
+op
+let hold_op = v(xdut.hold)
+let vg_off_mv = 1e3 * (v(xdut.xcore.vgp) - v(xdut.xcore.vcmi))
+echo "op_hold_v = $&hold_op"
+echo "op_vgp_minus_vcmi_mv = $&vg_off_mv"
+if hold_op > 0.5
+  echo "error: the power-up switch is closed at the operating point (hold $&hold_op V)"
+  quit 1
+end
+noise v(outp,outn) vsig lin 1 100k 100k
+setplot noise1
+let vn_nv = 1e9 * inoise_spectrum
+let vout_nv = 1e9 * onoise_spectrum
+echo "vn_nv = $&vn_nv"
+echo "vn_out_nv = $&vout_nv"
+.endc
+.end

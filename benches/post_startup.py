@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""startup - settling of the chop-period mean of the output and IMON at the end, fast and slow ramps."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from ccia import measure, waves  # noqa: E402
+
+COLUMNS = ["vdd", "vout", "vin", "imon"]
+
+
+def imon_end(w, period, t0):
+    """imon over the last whole chop period."""
+    _, imon = measure.period_means(w["time"], w["imon"], period, t0)
+    return imon[-1]
+
+
+def settle(w, period, t0, n_final, tol, lo_db, hi_db):
+    """From vdd at 90 % of its final value until the output mean stays within tol of its final."""
+    t = w["time"]
+    t90 = measure.first_crossing(t, w["vdd"], 0.9 * w["vdd"][-1])
+    tm, vout = measure.period_means(t, w["vout"], period, t0, min_periods=n_final + 1)
+    _, vin = measure.period_means(t, w["vin"], period, t0, min_periods=n_final + 1)
+    final = np.mean(vout[-n_final:])
+    measure.check_final(final, np.mean(vin[-n_final:]), lo_db, hi_db)
+    return measure.settle_time(tm, vout, t90, final, tol)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ramps", nargs="+", default=["fast", "slow"],
+                        help="ramp names: reads startup_NAME.txt (time vdd vout vin imon)")
+    parser.add_argument("--t0", type=float, default=0.0, help="start of the first chop period, s")
+    parser.add_argument("--period", type=float, default=10e-6, help="chop period, s")
+    parser.add_argument("--final-periods", type=int, default=5, help="periods in the final value")
+    parser.add_argument("--tol", type=float, default=0.01, help="relative settling band")
+    parser.add_argument("--gain-min", type=float, default=39.5, help="least final/input, dB")
+    parser.add_argument("--gain-max", type=float, default=40.5, help="largest final/input, dB")
+    args = parser.parse_args(argv)
+    imon, settle_s, failed = {}, {}, []
+    for name in args.ramps:
+        try:
+            w = waves.read_wrdata(waves.signoff_path(f"startup_{name}.txt"), COLUMNS, x="time")
+            imon[name] = imon_end(w, args.period, args.t0)
+            settle_s[name] = settle(w, args.period, args.t0, args.final_periods,
+                                    args.tol, args.gain_min, args.gain_max)
+        except (OSError, ValueError) as err:
+            failed.append(f"{name} ramp: {err}")
+    if len(imon) == len(args.ramps):
+        print(f"iref_min_ua = {measure.worst_min(imon)[1] * 1e6:.4f}")
+    if len(settle_s) == len(args.ramps):
+        print(f"settle_us = {measure.worst_max(settle_s)[1] * 1e6:.3f}")
+    for name in args.ramps:
+        if name in imon:
+            print(f"imon_{name}_ua = {imon[name] * 1e6:.4f}")
+        if name in settle_s:
+            print(f"settle_{name}_us = {settle_s[name] * 1e6:.3f}")
+    for reason in failed:
+        print(f"post_startup: {reason}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,119 @@
+* stab - loop gain of the main loop, CMFB1, CMFB2 and the reference's regulation, choppers held (rows pm_*),
+* and the main loop's crossover against its 27 C value (row bw_drift)
+* Built from the leaves: a voltage injection sits in each loop-break pair (T = -v(return) / v(injected side)).
+.include cells/ccia.spice
+.param code4=1 code3=0 code2=0 code1=0 code0=0
+
+* supply: an ideal follower of a 100 us RC rise, clamped at the corner's supply once the rise has
+* passed 95 % (about 300 us), so the transient operating point (optran) powers the chip up from zero
+* with the clock held and every measurement sees exactly {vdd}; no drop, no noise
+vsup sup 0 {vdd}
+Rsup sup ramp 10k noisy=0
+Csup ramp 0 10n
+Esup vdd 0 vol='min(1.05 * v(ramp), {vdd})'
+vss vss 0 0
+vt4 trim4 0 {code4*vdd}
+vt3 trim3 0 {code3*vdd}
+vt2 trim2 0 {code2*vdd}
+vt1 trim1 0 {code1*vdd}
+vt0 trim0 0 {code0*vdd}
+Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold rego regi vdd vss iref
+Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss clkgen
+Xcore inp inn xp xn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold p1 p1b p2 p2b d1 d1b d2 d2b
++ vdd c1o c1i vdd vss core
+Xota2 o1p o1n yp yn vref1 isrc3 c2o c2i vdd vss ota2
+vimon imon 0 0
+
+* injections
+vref rego regi dc 0 ac 0
+vc1 c1o c1i dc 0 ac 0
+vc2 c2o c2i dc 0 ac 0
+vmp yp xp dc 0 ac 0
+vmn yn xn dc 0 ac 0
+
+* bridge at mid-rail, 1 kOhm each side
+vcm bcm 0 {vdd/2}
+Rbp bcm inp 1k
+Rbn bcm inn 1k
+
+* clock held low
+vclk clks 0 0
+Rclk clks clk 1k
+
+* loads on the outputs, beyond the break
+Cop xp 0 10p
+Con xn 0 10p
+
+.control
+* operating point: a 600 us power-up with the sources at their t = 0 values (the clock held low)
+* until the hold timer has run out (about 360 us at ss_cold); Newton alone does not converge on the
+* bias element's weak inversion, and optran steps above 100 ns stop now and then at the PTAT core.
+* ngspice forgets optran on reset, so it follows each reset.
+optran 0 0 0 100n 600u 0
+op
+let hold_op = v(hold)
+let vg_off_mv = 1e3 * (v(xcore.vgp) - v(xcore.vcmi))
+echo "op_hold_v = $&hold_op"
+echo "op_vgp_minus_vcmi_mv = $&vg_off_mv"
+if hold_op > 0.5
+  echo "error: the power-up switch is closed at the operating point (hold $&hold_op V)"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+
+* main loop, differential injection
+alter @vmp[acmag] = 0.5
+alter @vmn[acmag] = 0.5
+alter @vmn[acphase] = 180
+ac dec 50 0.01 100meg
+let tl = -(v(yp) - v(yn)) / (v(xp) - v(xn))
+let loop_re = real(tl)
+let loop_im = imag(tl)
+wrdata stab_loop.txt loop_re loop_im
+alter @vmp[acmag] = 0
+alter @vmn[acmag] = 0
+
+* cmfb1
+alter @vc1[acmag] = 1
+ac dec 50 0.01 100meg
+let tl = -v(c1o) / v(c1i)
+let cmfb1_re = real(tl)
+let cmfb1_im = imag(tl)
+wrdata stab_cmfb1.txt cmfb1_re cmfb1_im
+alter @vc1[acmag] = 0
+
+* cmfb2
+alter @vc2[acmag] = 1
+ac dec 50 0.01 100meg
+let tl = -v(c2o) / v(c2i)
+let cmfb2_re = real(tl)
+let cmfb2_im = imag(tl)
+wrdata stab_cmfb2.txt cmfb2_re cmfb2_im
+alter @vc2[acmag] = 0
+
+* reference regulation
+alter @vref[acmag] = 1
+ac dec 50 0.01 100meg
+let tl = -v(rego) / v(regi)
+let ref_re = real(tl)
+let ref_im = imag(tl)
+wrdata stab_ref.txt ref_re ref_im
+alter @vref[acmag] = 0
+
+* main loop again at 27 C, for the bandwidth's drift over temperature
+* the deck's .temp comes back on reset, so the option follows it
+reset
+optran 0 0 0 100n 600u 0
+option temp=27
+alter @vref[acmag] = 0
+alter @vmp[acmag] = 0.5
+alter @vmn[acmag] = 0.5
+alter @vmn[acphase] = 180
+ac dec 50 0.01 100meg
+let tl = -(v(yp) - v(yn)) / (v(xp) - v(xn))
+let loop27_re = real(tl)
+let loop27_im = imag(tl)
+wrdata stab_loop27.txt loop27_re loop27_im
+.endc
+.end

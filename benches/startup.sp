@@ -1,0 +1,46 @@
+* startup - supply ramps of 1 us and 1 ms with 10 mV on the bridge: IMON at the end and output settling
+* (rows startup_iref, startup_time)
+.include cells/ccia.spice
+.param tramp=1u tch=10u
+
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vss vss 0 0
+Xdut inp inn outp outn clk vdd 0 0 0 0 imon vdd vss ccia
+vimon imon 0 0
+
+* bridge supplied from vdd: 1 kOhm each side, 10 mV at full supply
+Ebp bp 0 vol='v(vdd)/2 + 5m*v(vdd)/vdd'
+Ebn bn 0 vol='v(vdd)/2 - 5m*v(vdd)/vdd'
+Rbp bp inp 1k
+Rbn bn inn 1k
+
+* chop clock from the same supply, 5 ns edges, 1 kOhm
+vck ck 0 pulse(0 1 0 5n 5n {tch/2-5n} {tch})
+Eclk clks 0 vol='v(ck)*v(vdd)'
+Rclk clks clk 1k
+
+Cop outp 0 10p
+Con outn 0 10p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(outp) v(outn) v(bp) v(bn) i(vimon)
+
+tran 20n 700u uic
+let vout = v(outp) - v(outn)
+let vin = v(bp) - v(bn)
+let vdd = v(vdd)
+let imon = i(vimon)
+wrdata startup_fast.txt vdd vout vin imon
+
+alterparam tramp=1m
+reset
+tran 20n 1.6m uic
+let vout = v(outp) - v(outn)
+let vin = v(bp) - v(bn)
+let vdd = v(vdd)
+let imon = i(vimon)
+wrdata startup_slow.txt vdd vout vin imon
+.endc
+.end

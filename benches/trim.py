@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""trim - production trim of the reference at 27 C: IMON at two codes, the procedure's code, IMON there."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from ccia import trim  # noqa: E402
+
+IMON_PIN_V = 1.0
+FIGURE = re.compile(r"^imon_a = (\S+)\s*$", re.M)
+
+DECK = """\
+trim code {code}
+.include {header}
+.include {netlist}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+* trim pins: static levels
+{bits}
+xref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold reg_o reg_o vdd vss iref
+* tester holds imon; the current sourced into the pin enters vmon's + node
+vmon imon 0 {pin_v}
+* bias loads: diode-connected devices on each sink and source
+xl1 isnk1 isnk1 vdd vdd sg13_hv_pmos w=2u l=4u
+xl2 isnk2 isnk2 vdd vdd sg13_hv_pmos w=2u l=4u
+xl3 isrc1 isrc1 vss vss sg13_hv_nmos w=2u l=4u
+xl4 isrc2 isrc2 vss vss sg13_hv_nmos w=2u l=4u
+xl5 isrc3 isrc3 vss vss sg13_hv_nmos w=2u l=4u
+.control
+* a true DC operating point: the reference alone converges with more Newton iterations
+option itl1=500
+op
+let imon_a = i(vmon)
+echo "imon_a = $&imon_a"
+.endc
+.end
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def bits(code):
+    return "\n".join(f"vt{b} trim{b} 0 {'{vdd}' if code >> b & 1 else '0'}" for b in range(4, -1, -1))
+
+
+def imon_at(code, folder, header, netlist):
+    """IMON in A at one code, from an operating point."""
+    deck = folder / f"trim_code{code:02d}.sp"
+    deck.write_text(DECK.format(code=code, header=header, netlist=netlist, bits=bits(code),
+                                pin_v=IMON_PIN_V))
+    log = folder / f"trim_code{code:02d}.log"
+    p = subprocess.run([os.environ.get("NGSPICE", "ngspice"), "-b", deck.name], cwd=folder,
+                       capture_output=True, text=True)
+    log.write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise BenchError(f"ngspice failed at code {code} (exit {p.returncode}, see {log})")
+    errors = [line for line in p.stderr.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise BenchError(f"ngspice at code {code}: {errors[0]} (see {log})")
+    if "Transient op" in p.stdout + p.stderr:
+        raise BenchError(f"no DC operating point at code {code}, ngspice fell back to a transient one "
+                         f"(see {log})")
+    found = FIGURE.findall(p.stdout)
+    if len(found) != 1:
+        raise BenchError(f"no imon at code {code} in {log}")
+    try:
+        imon = float(found[0])
+    except ValueError:
+        raise BenchError(f"imon at code {code} reads {found[0]!r} in {log}") from None
+    if not math.isfinite(imon):
+        raise BenchError(f"imon at code {code} is {imon} in {log}")
+    print(f"trim: code {code}: imon {imon * 1e6:.4f} uA", file=sys.stderr)
+    return imon
+
+
+def main():
+    try:
+        folder = Path(env("SIGNOFF_DIR"))
+        header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+        temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        if temp != 27:
+            print(f"trim: the procedure is for 27 C, running at {temp:g} C", file=sys.stderr)
+        i_a = imon_at(trim.CODE_A, folder, header, netlist)
+        i_b = imon_at(trim.CODE_B, folder, header, netlist)
+        result = trim.trim(trim.CODE_A, i_a, trim.CODE_B, i_b)
+        if not result.in_range:
+            print(f"trim: target {trim.TARGET_A * 1e6:g} uA outside the reachable range, "
+                  f"code clamped to {result.code}", file=sys.stderr)
+        imon = imon_at(result.code, folder, header, netlist)
+    except (BenchError, OSError, ValueError) as err:
+        print(f"trim: {err}", file=sys.stderr)
+        return 1
+    print(f"iref_err_pct = {100 * (imon / trim.TARGET_A - 1):.4f}")
+    print(f"trim_code = {result.code}")
+    print(f"imon_ua = {imon * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+* ccia - chopper-stabilized capacitively coupled instrumentation amplifier, gain 40 dB, top level
+* Ports: inp inn outp outn clk trim4 trim3 trim2 trim1 trim0 imon vdd vss
+* Budget: 150 uA at 3.3 V typical (iref 30, clkgen 10, ota1 50, ota2 40, margin 20)
+.include iref.spice
+.include clkgen.spice
+.include core.spice
+.include ota2.spice
+.subckt ccia inp inn outp outn clk trim4 trim3 trim2 trim1 trim0 imon vdd vss
+
+* reference: each loop-break pair joined by one net
+Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold reg reg vdd vss iref
+Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss clkgen
+Xcore inp inn outp outn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold p1 p1b p2 p2b d1 d1b d2 d2b
++ vdd cmfb1 cmfb1 vdd vss core
+Xota2 o1p o1n outp outn vref1 isrc3 cmfb2 cmfb2 vdd vss ota2
+
+* estimated wire loads between blocks
+XWp1 p1 vss cparasitic c=40f
+XWp1b p1b vss cparasitic c=40f
+XWp2 p2 vss cparasitic c=40f
+XWp2b p2b vss cparasitic c=40f
+XWd1 d1 vss cparasitic c=30f
+XWd1b d1b vss cparasitic c=30f
+XWd2 d2 vss cparasitic c=30f
+XWd2b d2b vss cparasitic c=30f
+XWo1p o1p vss cparasitic c=20f
+XWo1n o1n vss cparasitic c=20f
+XWvr vref1 vss cparasitic c=20f
+XWb1 isnk1 vss cparasitic c=20f
+XWb2 isnk2 vss cparasitic c=20f
+XWb3 isrc1 vss cparasitic c=20f
+XWb4 isrc2 vss cparasitic c=20f
+XWb5 isrc3 vss cparasitic c=20f
+XWh hold vss cparasitic c=20f
+.ends ccia

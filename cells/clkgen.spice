@@ -1,0 +1,67 @@
+* clkgen - two-phase chop clock: break-before-make p phases, make-before-break d phases
+* Ports: clk (in) p1 p1b p2 p2b (chopper phases) d1 d1b d2 d2b (demod phases) vdd vss
+* Budget: 10 uA at 100 kHz (under 1 uA at tt with loads). Dead time 3 slow stages, overlap the middle one
+.subckt clkgen clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss
+* input buffer: p/n 3:1 puts the trip point at mid-rail
+XMN0 ckb clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMP0 ckb clk vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1
+* true clock for line b
+XMN1 ck ckb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMP1 ck ckb vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1
+
+* two identical lines, one a phase
+XLA ckb a1 a2 a3 vdd vss clkgen_line
+XLB ck b1 b2 b3 vdd vss clkgen_line
+
+* chopper phases: complement low while the clock and the last tap are both high
+* The fast input is the other line's input, so a chop edge lags by one buffer
+* inverter more on the falling clock than on the rising one (about 0.4 ns).
+XGP1 ck a3 p1b p1 vdd vss clkgen_nand
+XGP2 ckb b3 p2b p2 vdd vss clkgen_nand
+
+* demod phases: first tap of one line or middle tap of the other
+* Overlap is the middle stage and centres in the dead time of the three.
+XGD1 a1 b2 d1b d1 vdd vss clkgen_nor
+XGD2 b1 a2 d2b d2 vdd vss clkgen_nor
+.ends clkgen
+
+* delay line: three slow inverters
+.subckt clkgen_line in t1 t2 t3 vdd vss
+* first stage short: its input edge is fast and it also drives a nor
+XS1 in t1 vdd vss clkgen_slow l=5.5u
+XS2 t1 t2 vdd vss clkgen_slow l=6.5u
+* last stage long: it drives only a nand, and this centres the overlap
+XS3 t2 t3 vdd vss clkgen_slow l=9u
+.ends clkgen_line
+
+* slow inverter: long channels into the next stage's gates, about 8 ns at l=6.5u
+* Long-channel current falls with mobility as the overdrive rises, so the delay moves
+* little over the corners, and the crowbar current on the slow edges stays small.
+.subckt clkgen_slow in out vdd vss l=6.5u
+XMN out in vss vss sg13_hv_nmos w=1u l={l} ng=1
+XMP out in vdd vdd sg13_hv_pmos w=2u l={l} ng=1
+.ends clkgen_slow
+
+* nand driving the complement phase, inverter for the true one
+.subckt clkgen_nand a b y yb vdd vss
+* nand: series nmos doubled, about 1 ns edges into 130 fF
+XMNA y a x vss sg13_hv_nmos w=1.2u l=1u ng=1
+XMNB x b vss vss sg13_hv_nmos w=1.2u l=1u ng=1
+XMPA y a vdd vdd sg13_hv_pmos w=1.8u l=1u ng=1
+XMPB y b vdd vdd sg13_hv_pmos w=1.8u l=1u ng=1
+* true driver: about 1 ns edges into 90 fF
+XMNZ yb y vss vss sg13_hv_nmos w=0.6u l=1u ng=1
+XMPZ yb y vdd vdd sg13_hv_pmos w=1.8u l=1u ng=1
+.ends clkgen_nand
+
+* nor driving the complement phase, inverter for the true one
+.subckt clkgen_nor a b y yb vdd vss
+* nor: series pmos doubled, about 1 ns edges into 80 fF
+XMPA y a x vdd sg13_hv_pmos w=4.8u l=1u ng=1
+XMPB x b vdd vdd sg13_hv_pmos w=4.8u l=1u ng=1
+XMNA y a vss vss sg13_hv_nmos w=1.2u l=1u ng=1
+XMNB y b vss vss sg13_hv_nmos w=1.2u l=1u ng=1
+* true driver: about 1 ns edges into 50 fF
+XMNZ yb y vss vss sg13_hv_nmos w=0.6u l=1u ng=1
+XMPZ yb y vdd vdd sg13_hv_pmos w=1.8u l=1u ng=1
+.ends clkgen_nor

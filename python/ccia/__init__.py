@@ -1,0 +1,1 @@
+"""ccia: measurements, production trim and wave files of the ccia amplifier."""

@@ -1,0 +1,74 @@
+# Design failures
+
+Each failure met while bringing up the first transistor-level cut, with its cause and its fix.
+
+## Virtual nodes 0.4 V off their bias in the operating point
+Cause: the first bias network was a pair of back-to-back PMOS pseudo-resistors, teraohms near zero
+bias. In the DC operating point the virtual nodes then sat wherever femtoampere residues put them
+(each cap_cmim unit contributes one through its 55 mOhm series resistor, 200 units a node), 0.37 V
+above vcmi in the first run. Convergence aids that add a shunt (rshunt = 1e12) pulled them to 0.23 V,
+where the input pair's tail left saturation and the AC benches read a loop gain 60 dB short.
+Fix: the bias element is now a PMOS in weak inversion near zero Vds whose gate comes from a
+replica carrying 52 nA (coupling, ota1): about 250 MOhm, so every residue or leakage moves the
+virtual nodes by well under 1 mV, while the noise stays far below its share at 100 kHz.
+
+## Operating point of the whole amplifier falls back to a transient one
+Cause: Newton, gmin stepping and source stepping all fail on the whole amplifier, and ngspice
+quietly starts a 10 us transient operating point in which the hold timer has not run, so every AC
+bench saw the virtual nodes shorted to vcmi by the power-up switch. Reduced decks (run by hand at tt,
+27 C) place the cause at the bias element: ota1, the coupling network and ota2 with ideal bias
+currents fail the same way, converge at once with a linear 250 MOhm resistor in place of each
+weak-inversion PMOS, and still fail with that resistor beside the PMOS. The element carries at most
+about 90 pA (a few UT over 250 MOhm), far below what gmin stepping asks of it, so the virtual nodes
+jump between iterations. The reference on its own needs 500 iterations at ss_cold.
+Fix: every bench that needs an operating point runs ngspice's transient operating point on purpose
+(optran: 1 ms from zero with the sources at their t = 0 values, the clock held), which is the
+chip's own power-up with the hold timer run out, and fails if hold is still high. The trim bench
+keeps a true DC point of the reference alone (itl1 = 500) and fails if ngspice falls back.
+
+## A supply shunt moved the virtual nodes 0.3 V
+Cause: the option rshunt = 1e12 puts 1 TOhm on every node, the internal node of each of the 101
+cap_cmim units on a virtual node included: about 80 pA in all, which the weak-inversion bias element
+(at most about 90 pA) cannot carry, so vgp sat 0.3 V under vcmi with the element saturated and
+nearly open (3.6e-13 S), and the AC benches read a bias network of teraohms.
+Fix: no rshunt. With the transient operating point the virtual nodes sit 0.1-0.5 mV under vcmi
+(printed by each AC bench as op_vgp_minus_vcmi_mv).
+
+## Transient operating point stopped at -55 C with a step on the supply
+Cause: a supply that steps from 0 to 3.0 V at t = 0 stops the transient at 10 ns with 'timestep
+too small' at the PTAT core's gate node at ss_cold and ff_hot; optran's own ramp option did not
+help, and a PWL supply is held at its t = 0 value (0 V) during optran.
+Fix: the benches feed VDD from an ideal voltage follower of a 10 us RC rise (10 kOhm noiseless,
+1 nF), a rise that any supply has, with no drop. A first try with 1 Ohm and 10 uF on VDD itself
+stopped the 3.4 ms gain run at 310 us with 'timestep too small' on VDD: the truncation error of
+33 uC of charge is lost in rounding at sub-nanosecond steps.
+
+## The 27 C half of the temperature benches ran at the corner's temperature
+Cause: `option temp=27` followed by `reset` is undone by the deck's .temp line, so bw_drift and
+ic_drift compared the corner with itself (0.16 % at -55 C).
+Fix: reset first, then the option. bw_drift now reads -6.3 % at -55 C and +2.4 % at 125 C (tt).
+
+## Whole-amplifier transient five times slower than the analog blocks alone
+Cause: clkgen's delay lines (24 inverter, rppd and MIM stages) and its 0.15 ns output edges forced
+picosecond steps at every chop edge: 54 s CPU for 150 us against 20 s with ideal phases.
+Fix: clkgen rebuilt with fewer, MOS-only delay stages and edges of about 1 ns (see clkgen).
+
+## Larger time steps stopped the long transients at a chop edge
+Cause: a 100 ns step limit (in place of 20 ns) cut the dc bench's CPU time by a third with the
+same figures, but the gain and start-up runs then stopped at a chop edge after a long run of full
+steps ('timestep too small' at the PTAT core's gate node, at 270 us and 310 us at tt); 50 ns saved
+nothing on the start-up run.
+Fix: every chopping transient keeps the 20 ns limit.
+
+## The transient operating point stopped now and then, and reset dropped it
+Cause: with 1 us steps the transient operating point stopped at the PTAT core's gate node ('timestep
+too small') in about one run in six of the first whole run (mostly ss_cold and mismatch dies, also
+tt at -55 C and ff_hot at 125 C); and `reset`, which the dc, duty, ic and stab benches use between
+points, silently restores ngspice's default 10 us transient operating point, after which the hold
+timer had not run.
+Fix: optran with 100 ns steps over 600 us, after a 100 us supply rise clamped at the corner's supply;
+optran is given again after every reset, and each bench fails a run whose hold is high. Eight runs of
+the first whole run (41 operating points, most of them among those that had failed) were re-run by
+hand with 100 ns steps over 600 us after a 100 us rise, without the clamp: none failed.
+The dc bench now takes its +-10 mV points as steps in the mid-rail run, so it needs three operating
+points in place of five.
