@@ -22,7 +22,10 @@ the failing case, its severity, the fix or the reason for none, and the run that
        gives it). The term Vos (2D - 1) is in the offset budget: 3 mV x 0.2 % = 6 uV at the duty
        limits. clkgen's own rise/fall path skew is below 0.6 ns, 0.006 % of the period, and adds
        under 0.5 uV.
-     - rows offset_duty_lo and offset_duty_hi (duty bench, 49.9 % and 50.1 %, six dies at tt)
+     - rows offset_duty_lo and offset_duty_hi (duty bench, 49.9 % and 50.1 %, six dies at tt).
+       The whole run shows the case is worse than this estimate: six dies read -26.5 .. +54.1 uV
+       at 49.9 % and -41.6 .. +23.1 uV at 50.1 %, so both rows are not met and stand in
+       signoff/pending; the mechanism beyond Vos (2D - 1) is not yet separated.
    * - Mismatch can use up the reference's trim range. The first cut of iref showed an IMON
        spread of 7.9 % (1 sigma, 20 dies at tt), almost all from the replica pair's offset,
        against a range of -34 % .. +36 %, and only +30 % upward at ss: about 2.7 sigma.
@@ -43,8 +46,8 @@ the failing case, its severity, the fix or the reason for none, and the run that
        about 6 uV. The term dVth_c (g_fold / gm1 + Cgd / Cin) replaces the cascode line of the
        offset budget.
      - offset rows under mismatch at tt, ss_cold and ff_hot; the 5 mV study is a scratch run
-       outside CI. The offset row is not met at ss_cold (3 sigma 89.5 uV over 12 dies, a
-       `signoff sim` run of the dc bench); its cause is not yet separated, and the row stands in
+       outside CI. The offset row is not met at ss_cold (3 sigma 83.4 uV over 12 dies in the whole
+       run); its cause is not yet separated, and the row stands in
        signoff/pending.
    * - The closed-loop bandwidth may move 4:1 over temperature without failing any row, although
        constant inversion should hold it within about 1.35:1.
