@@ -42,13 +42,16 @@ def main(argv=None):
     parser.add_argument("--gain-min", type=float, default=39.5, help="least final/input, dB")
     parser.add_argument("--gain-max", type=float, default=40.5, help="largest final/input, dB")
     args = parser.parse_args(argv)
-    imon, settle_s, failed = {}, {}, []
+    imon, settle_s, failed, unsettled = {}, {}, [], []
     for name in args.ramps:
         try:
             w = waves.read_wrdata(waves.signoff_path(f"startup_{name}.txt"), COLUMNS, x="time")
             imon[name] = imon_end(w, args.period, args.t0)
             settle_s[name] = settle(w, args.period, args.t0, args.final_periods,
                                     args.tol, args.gain_min, args.gain_max)
+        except measure.NeverSettles as err:
+            # a measured result, not a broken record: settle_us is left out, so its row fails
+            unsettled.append(f"{name} ramp: {err}")
         except (OSError, ValueError) as err:
             failed.append(f"{name} ramp: {err}")
     if len(imon) == len(args.ramps):
@@ -60,7 +63,7 @@ def main(argv=None):
             print(f"imon_{name}_ua = {imon[name] * 1e6:.4f}")
         if name in settle_s:
             print(f"settle_{name}_us = {settle_s[name] * 1e6:.3f}")
-    for reason in failed:
+    for reason in unsettled + failed:
         print(f"post_startup: {reason}", file=sys.stderr)
     return 1 if failed else 0
 

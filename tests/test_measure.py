@@ -498,7 +498,7 @@ class PostStartup(unittest.TestCase):
                 write_wrdata(Path(d) / "startup_fast.txt", startup_record(1e-6, 30e-6, gain=gain))
                 write_wrdata(Path(d) / "startup_slow.txt", startup_record(1e-3, 30e-6))
                 rc, fig, err = run_post("post_startup.py", d)
-                self.assertNotEqual(rc, 0)
+                self.assertEqual(rc, 0, err)
                 self.assertIn("fast ramp: never settles", err)
                 self.assertNotIn("settle_us", fig)
                 self.assertIn("iref_min_ua", fig)

@@ -25,7 +25,44 @@ is Cin/Cfb down to DC.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: the clean-clone run of `.ci/run` (`signoff run
+signoff/ccia.toml`, whole) on 2026-12-25, on the schematic netlists (transistors, no layout, no
+extraction, no model). "Worst" is the worst figure over the corners tt, ss_cold and ff_hot, the
+listed temperatures and the mismatch dies of the row; a 3sigma entry is about the mean of 12 dies.
+The run's last line is SIGNOFF OPEN, not SIGNOFF PASS: nothing here is signed off. Rows not met
+stand in signoff/pending with their reasons; rows after "project rows" are the project's own.
+
+| row | limit | worst | where | least .. greatest | state |
+|---|---|---|---|---|---|
+| offset | at least -25, at most 25 uV | 83.401 | ss_cold, 3sigma of 12 samples | -78.79 .. 83.401 | missed on the schematic |
+| gain | at least 39.5, at most 40.5 dB | 39.947 | ss_cold | 39.947 .. 39.951 | met on the schematic |
+| noise | at most 40 nV/rtHz | 25.108 | ff_hot | 19.632 .. 25.108 | met on the schematic |
+| iref_trim | at least -5, at most 5 % | -0.7102 | ff_hot temp=27 | -0.7102 .. 0.586 | met on the schematic |
+| ic_drift | at most 15 % | 5.0471 | ff_hot temp=125 | 2.3035 .. 5.0471 | met on the schematic |
+| cmrr | at least 90 dB | 95.832 | ss_cold sample 11 | 95.832 .. 145.7 | met on the schematic |
+| supply | at most 300 uA | 103.5 | tt | 103.5 .. 103.5 | met on the schematic |
+| offset_stretch | at least -5, at most 5 uV | 83.401 | ss_cold, 3sigma of 12 samples | -78.79 .. 83.401 | missed on the schematic (stretch) |
+| ic_drift_stretch | at most 8 % | 5.0471 | ff_hot temp=125 | 2.3035 .. 5.0471 | met on the schematic (stretch) |
+| function_tt | at least 39.5, at most 40.5 dB | 39.949 | tt | 39.949 .. 39.949 | met on the schematic |
+| function | at least 39.5, at most 40.5 dB | 39.937 | ss_cold | 39.937 .. 39.952 | met on the schematic |
+| pm_loop | at least 45 deg | 95.143 | ff_hot | 95.143 .. 95.628 | met on the schematic |
+| pm_cmfb1 | at least 45 deg | 126.35 | ss_cold | 126.35 .. 126.76 | met on the schematic |
+| pm_cmfb2 | at least 45 deg | 139.67 | ff_hot | 139.67 .. 141.54 | met on the schematic |
+| pm_ref | at least 45 deg | 66.137 | ff_hot | 66.137 .. 70.034 | met on the schematic |
+| startup_iref | at least 5 uA | 6.3241 | ss_cold | 6.3241 .. 15.128 | met on the schematic |
+| startup_time | at most 500 us | 284.1 | ss_cold | 214.1 .. 284.1 | met on the schematic |
+| model_ripple | at least -20, at most 20 % | - | - | - | not built (pending) |
+| rule_lub | at most 20 um | - | - | - | not built (pending) |
+| rule_wide_space | at least 0 um | - | - | - | not built (pending) |
+| **project rows** | | | | | |
+| offset_duty_lo | at least -25, at most 25 uV | 54.065 | tt sample 1 | -26.461 .. 54.065 | missed on the schematic |
+| offset_duty_hi | at least -25, at most 25 uV | -41.601 | tt sample 1 | -41.601 .. 23.122 | missed on the schematic |
+| iref_trim_mismatch | at least -5, at most 5 % | -1.349 | tt temp=27 sample 9 | -1.349 .. 1.15 | met on the schematic |
+| bw_drift | at least -25, at most 25 % | -6.759 | ss_cold temp=-55 | -6.759 .. 2.237 | met on the schematic |
+| pm_ref_code0 | at least 45 deg | 62.944 | ff_hot code4=0 | 62.944 .. 67.077 | met on the schematic |
+| pm_ref_code31 | at least 45 deg | 68.578 | ff_hot code0=1 code1=1 code2=1 code3=1 code4=1 | 68.578 .. 72.037 | met on the schematic |
+| fold_glitch | at most 150 mV | 95.474 | ff_hot | 60.129 .. 95.474 | met on the schematic |
+| rppd_noise | at least -2, at most 2 % | 0.94608 | ss_cold | 0.43897 .. 0.94608 | met |
 
 ## Pins
 
@@ -39,7 +76,8 @@ RESULTS_TABLE
 | IMON | copy of the reference current, sourced into the pin (tester holds 0.5 V to VDD - 1 V); tied to VSS in use |
 
 The duty of CLK is part of the offset budget: the demodulated mean of ota1's own offset is
-Vos (2D - 1), about 6 uV at 3 sigma at the duty limits.
+Vos (2D - 1), which the budget puts at about 6 uV at 3 sigma at the duty limits; the first
+cut reads up to 54 uV on six dies at tt (rows offset_duty_lo and offset_duty_hi, pending).
 
 ## Files
 
@@ -63,7 +101,10 @@ every corner and holds each figure to its locked row. Only a last line of SIGNOF
     make sim     # the whole amplifier at typical: dc bench, its figures printed
     make test    # what CI runs: signoff run on signoff/ccia.toml, whole, then the Python tests
 
-`.ci/run` installs what is missing, calls `make test` and prints signoff/pending.
+`.ci/run` installs what is missing, calls `make test` and prints signoff/pending. signoff notes for each
+bench that its operating point came from ngspice's transient operating point: the benches ask for
+it on purpose (a 600 us power-up with the clock held; Newton does not converge on the bias
+element, docs/failures.md), and each fails a run whose power-up switch is still closed.
 
 ## Production trim
 

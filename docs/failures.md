@@ -72,3 +72,11 @@ the first whole run (41 operating points, most of them among those that had fail
 hand with 100 ns steps over 600 us after a 100 us rise, without the clamp: none failed.
 The dc bench now takes its +-10 mV points as steps in the mid-rail run, so it needs three operating
 points in place of five.
+
+## The start-up fault was not counted as caught
+Cause: with the start-up injectors wired off (fault 1) the reference stays dead and IMON reads 0 uA,
+but post_startup also found that the output never settles and exited non-zero, which voids the run:
+signoff saw an error under startup_iref, not a failed figure, and the clean-clone CI run failed its
+faults check.
+Fix: "never settles" is a measured result, so post_startup now prints IMON, leaves settle_us out
+(its row then fails as not measured) and exits 0; a missing or garbled record still exits non-zero.
