@@ -29,7 +29,10 @@ Every figure below comes from one run: the clean-clone run of `.ci/run` (`signof
 signoff/ccia.toml`, whole) on 2026-12-25, on the schematic netlists (transistors, no layout, no
 extraction, no model). "Worst" is the worst figure over the corners tt, ss_cold and ff_hot, the
 listed temperatures and the mismatch dies of the row; a 3sigma entry is about the mean of 12 dies.
-The run's last line is SIGNOFF OPEN, not SIGNOFF PASS: nothing here is signed off. Rows not met
+The spec check of that run was OPEN (every row not met stands in signoff/pending), and its last
+line was SIGNOFF FAIL: the faults check did not count the start-up fault as caught, since its
+post script voided the run (fixed since in post_startup.py, docs/failures.md; the whole run has
+not been repeated). Nothing here is signed off. Rows not met
 stand in signoff/pending with their reasons; rows after "project rows" are the project's own.
 
 | row | limit | worst | where | least .. greatest | state |

@@ -25,7 +25,8 @@ files' times in build/signoff/ccia/spec, not from a profiler.
   bench and 2.1 s in the start-up bench: above the 0.5-1.5 s the plan assumed.
 - The spec check took 1844 s (31 min) of wall time; the three planted faults add their reruns
   (function_tt at tt, fold_glitch and the start-up bench at three corners) and the Python tests take
-  seconds. The whole run is about 40 min, so it misses the 30 min aim.
+  seconds. The whole `.ci/run` took 45 min 39 s of wall time (265 min of user CPU), so it misses the
+  30 min aim.
 
 What would shorten it, not done: a step limit above 20 ns during chopping (100 ns cut the dc bench by
 a third but stopped the gain and start-up runs at a chop edge, docs/failures.md); shorter dc
