@@ -1,6 +1,7 @@
 # ccia: netlists, sign-off and tests
 PYTHON ?= python3
 CONFIG := signoff/ccia.toml
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: all cells sim test signoff pytest corners gain-full clean
 
@@ -16,11 +17,11 @@ cells/coupling.spice: cells/coupling.py
 sim: cells
 	signoff sim $(CONFIG) dc --corner tt --samples 0
 
-# what CI runs
+# what CI runs: every configuration in signoff/, whole, then the Python tests
 test: cells signoff pytest
 
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pytest:
 	$(PYTHON) -m unittest discover -s tests -t . -v

@@ -15,8 +15,9 @@ the failing case, its severity, the fix or the reason for none, and the run that
      - Covered by
    * - The chop duty is the user's clock duty, and ota1's offset demodulates to Vos (2D - 1).
        One mismatch die (ota1 offset about 0.4 mV) moved from 5.0 uV to 9.2 uV and 0.8 uV
-       input-referred at a duty of 49.5 % and 50.5 % (ideal-source reference in place of iref,
-       transistor clkgen). With 3 mV of ota1 offset at 3 sigma, a 45/55 clock gives 300 uV.
+       input-referred at a duty of 49.5 % and 50.5 % (a scratch run by hand, outside CI and not
+       kept: ideal-source reference in place of iref, transistor clkgen).
+       With 3 mV of ota1 offset at 3 sigma, a 45/55 clock gives 300 uV.
      - serious
      - CLK duty is specified at the pin as 50 +- 0.1 % (a divide-by-two of a faster system clock
        gives it). The term Vos (2D - 1) is in the offset budget: 3 mV x 0.2 % = 6 uV at the duty
@@ -33,7 +34,7 @@ the failing case, its severity, the fix or the reason for none, and the run that
      - Replica pair doubled to w = 42u l = 1u ng = 6 at the same current density as the input
        pair, comparison mirror and PTAT pair enlarged: 5.25 % (1 sigma, 20 dies at tt), so the
        range covers 3.6 sigma on its short side at ss, 4.3 sigma at ff and 5.0 sigma at tt
-       (block runs of iref). The trim law R2(code) = R_lsb (144 + code) is unchanged.
+       (scratch block runs of iref by hand, outside CI and not kept). The trim law R2(code) = R_lsb (144 + code) is unchanged.
      - row iref_trim_mismatch (trim bench, 12 dies at each process corner, 27 C)
    * - The cascodes' mismatch reaches the virtual nodes through the input pair's Cgd as well as
        through the fold-node conductance. With one NMOS cascode gate moved 5 mV the offset moved
