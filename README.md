@@ -25,15 +25,14 @@ is Cin/Cfb down to DC.
 
 ## Results
 
-Every figure below comes from one run: the clean-clone run of `.ci/run` (`signoff run
-signoff/ccia.toml`, whole) on 2026-12-25, on the schematic netlists (transistors, no layout, no
-extraction, no model). "Worst" is the worst figure over the corners tt, ss_cold and ff_hot, the
-listed temperatures and the mismatch dies of the row; a 3sigma entry is about the mean of 12 dies.
-The spec check of that run was OPEN (every row not met stands in signoff/pending), and its last
-line was SIGNOFF FAIL: the faults check did not count the start-up fault as caught, since its
-post script voided the run (fixed since in post_startup.py, docs/failures.md; the whole run has
-not been repeated). Nothing here is signed off. Rows not met
-stand in signoff/pending with their reasons; rows after "project rows" are the project's own.
+Every figure below comes from one run: the clean-clone run of `.ci/run` on 2026-12-25 with an
+empty HOME (`signoff run` on signoff/ccia.toml and on signoff/core.toml, whole), on the schematic
+netlists (transistors, no layout, no extraction, no model). "Worst" is the worst figure over the
+corners tt, ss_cold and ff_hot, the listed temperatures and the mismatch dies of the row; a 3sigma
+entry is about the mean of 12 dies. The last line of both configurations was SIGNOFF OPEN: the
+faults check caught all three planted faults, and every row not met stands in signoff/pending
+with its reason. Nothing here is signed off. Rows after "project rows" are the project's own;
+noise_core is core's own row, run on the schematic until core is drawn.
 
 | row | limit | worst | where | least .. greatest | state |
 |---|---|---|---|---|---|
@@ -66,6 +65,8 @@ stand in signoff/pending with their reasons; rows after "project rows" are the p
 | pm_ref_code31 | at least 45 deg | 68.578 | ff_hot code0=1 code1=1 code2=1 code3=1 code4=1 | 68.578 .. 72.037 | met on the schematic |
 | fold_glitch | at most 150 mV | 95.474 | ff_hot | 60.129 .. 95.474 | met on the schematic |
 | rppd_noise | at least -2, at most 2 % | 0.94608 | ss_cold | 0.43897 .. 0.94608 | met |
+| **core** | | | | | |
+| noise_core | at most 40 nV/rtHz | 25.108 | ff_hot | 19.632 .. 25.108 | met on the schematic; pending until core is drawn and extracted |
 
 ## Pins
 
@@ -89,7 +90,7 @@ cut reads up to 54 uV on six dies at tt (rows offset_duty_lo and offset_duty_hi,
 | cells/ | one hand-written SPICE subcircuit a block: iref, clkgen, chopper, coupling, ota1, demod, core, ota2, ccia; coupling.spice is written by cells/coupling.py |
 | benches/ | plain ngspice decks, one a bench, and the Python that reduces their records |
 | python/ccia/ | measurements (chop-period means, sine fit, loop margins, settling, drift) and the production trim |
-| signoff/ | ccia.toml (benches, rows of the project, faults), ccia.limits.toml (the locked rows), pending (every unmet row and unbuilt part) |
+| signoff/ | ccia.toml (benches, rows of the project, faults), core.toml (core alone, kind analog, its noise row; no layout yet), ccia.limits.toml and core.limits.toml (the locked rows), pending (every unmet row and unbuilt part) |
 | tests/ | unit tests of the Python; tests/cases holds synthetic inputs, tests/faults the planted bugs |
 | docs/ | review table, design failures, CI time |
 | doc/design_review.rst | the second review of the plan |
@@ -102,7 +103,7 @@ every corner and holds each figure to its locked row. Only a last line of SIGNOF
 `signoff run` is signed off; SIGNOFF OPEN means that what failed stands in signoff/pending.
 
     make sim     # the whole amplifier at typical: dc bench, its figures printed
-    make test    # what CI runs: signoff run on signoff/ccia.toml, whole, then the Python tests
+    make test    # what CI runs: signoff run on each configuration in signoff/, whole, then the Python tests
 
 `.ci/run` installs what is missing, calls `make test` and prints signoff/pending. signoff notes for each
 bench that its operating point came from ngspice's transient operating point: the benches ask for

@@ -27,6 +27,10 @@ files' times in build/signoff/ccia/spec, not from a profiler.
   (function_tt at tt, fold_glitch and the start-up bench at three corners) and the Python tests take
   seconds. The whole `.ci/run` took 45 min 39 s of wall time (265 min of user CPU), so it misses the
   30 min aim.
+- A second clean-clone run of `.ci/run` on 2026-12-25, with core's own configuration added, took
+  46 min 28 s of wall time (256 min of user CPU): ccia's spec check 1731 s, its faults check 1014 s
+  (the three faults run side by side, and the start-up fault's three start-up runs set its length,
+  read from the files' times in build/signoff/ccia/faults), core's noise row 38 s.
 
 What would shorten it, not done: a step limit above 20 ns during chopping (100 ns cut the dc bench by
 a third but stopped the gain and start-up runs at a chop edge, docs/failures.md); shorter dc
