@@ -1,6 +1,3 @@
-* ccia - chopper-stabilized capacitively coupled instrumentation amplifier, gain 40 dB, top level
-* Ports: inp inn outp outn clk trim4 trim3 trim2 trim1 trim0 imon vdd vss
-* Budget: 150 uA at 3.3 V typical (iref 30, clkgen 10, ota1 50, ota2 40, margin 20)
 .include iref.spice
 .include clkgen.spice
 .include core.spice

@@ -1,6 +1,3 @@
-* chopper - four CMOS transmission gates, straight on p1 and crossed on p2
-* Ports: a b (input pair) y1 y2 (output pair) p1 p1b p2 p2b (phases) vdd vss
-* Budget: no static current. Input use wn=14u wp=24u (about 200 Ohm at mid-rail), feedback use wn=1u wp=2u
 .subckt chopper a b y1 y2 p1 p1b p2 p2b vdd vss wn=14u wp=24u ngn=4 ngp=6 lnmos=0.45u lpmos=0.4u
 * The pmos is 1.7 times the nmos because that nulls the injected charge at mid-rail in this kit
 * (nmos overlap and body effect are larger). Equal gate area leaves 6 fC a gate at tt.

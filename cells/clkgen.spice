@@ -1,6 +1,3 @@
-* clkgen - two-phase chop clock: break-before-make p phases, make-before-break d phases
-* Ports: clk (in) p1 p1b p2 p2b (chopper phases) d1 d1b d2 d2b (demod phases) vdd vss
-* Budget: 10 uA at 100 kHz (under 1 uA at tt with loads). Dead time 3 slow stages, overlap the middle one
 .subckt clkgen clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss
 * input buffer: p/n 3:1 puts the trip point at mid-rail
 XMN0 ckb clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1

@@ -1,6 +1,3 @@
-* core - input and feedback choppers, coupling capacitors, ota1 and demodulator of ccia: the drawn block
-* Ports: inp inn outp outn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold p1 p1b p2 p2b d1 d1b d2 d2b vdd_tail cmfb1_o cmfb1_i vdd vss
-* Budget: ota1 50 uA; input gates <= 300 Ohm at ss_cold and ff_hot (noise)
 .include chopper.spice
 .include coupling.spice
 .include ota1.spice

@@ -1,6 +1,3 @@
-* demod - demodulating chopper of ccia at ota1's low-impedance nodes, both current-source sets chopped
-* Ports: fa fb na nb la lb qa qb d1 d1b d2 d2b vdd vss
-* Budget: no static current; phases make before break so no fold or load node is ever left open
 .subckt demod fa fb na nb la lb qa qb d1 d1b d2 d2b vdd vss
 
 * fold nodes to nmos cascode sources

@@ -1,8 +1,4 @@
-* iref - constant-IC current reference: PTAT core, trimmed rppd, gm/ID regulator, mirrors, start-up, hold
-* Ports: trim4..trim0 (code, 16 nominal), imon (4 Iu out), isnk1 isnk2 (Iu in), isrc1..3 (Iu out), hold, reg_o reg_i (loop break), vdd vss
-* Budget: 34 uA from vdd at tt: own branches 16.5 uA, imon 10 uA, isrc 3 x 2.5 uA (isnk current comes from the consumers)
 .subckt iref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold reg_o reg_i vdd vss
-*
 * ptat core, 0.5 uA: dV = n UT ln 8 across R1
 * unit pmos of the pair: 20 fingers, IC about 0.05, area for matching
 XP1 pgp pgp vdd vdd sg13_hv_pmos w=200u l=2u ng=20

@@ -1,6 +1,3 @@
-* ota1 - PMOS-input folded-cascode first stage of ccia with continuous-time CMFB1 and its bias
-* Ports: vgp vgn fa fb na nb la lb qa qb o1p o1n vref1 vcmi vbr isnk1 isnk2 isrc1 isrc2 cmfb1_o cmfb1_i vdd_tail vdd vss
-* Budget: 50 uA with CMFB1 and bias (tail 20, loads 5, CMFB1 7.5, vcmi 2.5); input pair at IC about 1
 .subckt ota1 vgp vgn fa fb na nb la lb qa qb o1p o1n vref1 vcmi vbr isnk1 isnk2 isrc1 isrc2 cmfb1_o cmfb1_i
 + vdd_tail vdd vss
 

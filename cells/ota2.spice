@@ -1,6 +1,3 @@
-* ota2 - class-A output stage of ccia, one side per output, Miller-compensated, with CMFB2
-* Ports: o1p o1n outp outn vref1 ibias cmfb2_o cmfb2_i vdd vss
-* Budget: 40 uA with CMFB2 and divider (drivers 10, CMFB2 5, vref1 5, divider 2); loads 10 pF + Cfb + chopper
 .subckt ota2 o1p o1n outp outn vref1 ibias cmfb2_o cmfb2_i vdd vss
 
 * bias from ibias

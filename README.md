@@ -83,6 +83,24 @@ The duty of CLK is part of the offset budget: the demodulated mean of ota1's own
 Vos (2D - 1), which the budget puts at about 6 uV at 3 sigma at the duty limits; the first
 cut reads up to 54 uV on six dies at tt (rows offset_duty_lo and offset_duty_hi, pending).
 
+## Blocks
+
+Each block is one hand-written subcircuit in cells/ (coupling.spice is written by cells/coupling.py).
+The currents are the budget of each block from VDD at 3.3 V, typical; the supply row measures the
+whole macro at 103.5 uA against a budget of 150 uA and the specification's 300 uA.
+
+| cell | job | budget | sizing constraint |
+|---|---|---|---|
+| iref | constant-IC reference: PTAT core, trimmed rppd R2, gm/ID regulator with loop break reg_o/reg_i, mirrors, start-up, power-up hold | 34 uA (own branches 16.5, IMON 10, three 2.5 uA sources) | IMON 10.0 uA at code 16 after trim |
+| clkgen | two-phase chop clock from CLK: p phases break before make, d phases make before break | 10 uA at 100 kHz | dead time three slow stages, overlap the middle one |
+| chopper | four CMOS transmission gates, straight on p1, crossed on p2 | none static | input use wn=14u wp=24u (about 200 Ohm at mid-rail, at most 300 Ohm at ss_cold and ff_hot), feedback use wn=1u wp=2u |
+| coupling | Cin (100 units) and Cfb (1 unit) a side of one 8u x 8u cap_cmim, bias network, power-up switch | none static | Cin/Cfb = 100, unit about 97 fF |
+| ota1 | PMOS-input folded cascode with continuous-time CMFB1 (loop break cmfb1_o/cmfb1_i) and its bias | 50 uA (tail 20, loads 5, CMFB1 7.5, vcmi 2.5) | input pair at IC about 1 |
+| demod | demodulating chopper at ota1's fold and load nodes, both current-source sets chopped | none static | no fold or load node ever left open |
+| core | input and feedback choppers, coupling, ota1, demod: the block that is drawn | 50 uA (ota1) | |
+| ota2 | class-A output stage a side, Miller compensation with rppd nulling resistor, CMFB2 (loop break cmfb2_o/cmfb2_i) | 40 uA (drivers 10, CMFB2 5, vref1 5, divider 2) | 10 pF load a side plus Cfb and the feedback chopper |
+| ccia | the top level: iref, clkgen, core and ota2 with the loop-break pairs joined and estimated wire loads | 150 uA (margin 20) | |
+
 ## Files
 
 | path | what |
@@ -92,7 +110,7 @@ cut reads up to 54 uV on six dies at tt (rows offset_duty_lo and offset_duty_hi,
 | python/ccia/ | measurements (chop-period means, sine fit, loop margins, settling, drift) and the production trim |
 | signoff/ | ccia.toml (benches, rows of the project, faults), core.toml (core alone, kind analog, its noise row; no layout yet), ccia.limits.toml and core.limits.toml (the locked rows), pending (every unmet row and unbuilt part) |
 | tests/ | unit tests of the Python; tests/cases holds synthetic inputs, tests/faults the planted bugs |
-| docs/ | review table, design failures, CI time |
+| doc/ | review table, design failures, CI time |
 | doc/design_review.rst | the second review of the plan |
 
 ## Setting up and running
@@ -108,7 +126,7 @@ every corner and holds each figure to its locked row. Only a last line of SIGNOF
 `.ci/run` installs what is missing, calls `make test` and prints signoff/pending. signoff notes for each
 bench that its operating point came from ngspice's transient operating point: the benches ask for
 it on purpose (a 600 us power-up with the clock held; Newton does not converge on the bias
-element, docs/failures.md), and each fails a run whose power-up switch is still closed.
+element, doc/failures.md), and each fails a run whose power-up switch is still closed.
 
 ## Production trim
 

@@ -21,7 +21,7 @@ said so here and stand in signoff/pending under keys named review_R*.
 | R10 | pm_loop reads the wrong crossing | post_stab takes the last falling 0 dB crossing, prints crossover and gain margin, fails without a falling crossing; known-answer tests in tests/test_measure.py | built (sim: crossover 9.3-13.6 kHz at the three corners, inside 5-20 kHz); doubling Cc was not run |
 | R11 | cascode offset term | cascodes 32u/10u with the pair's Cgd neutralised; offset rows under mismatch at three corners | a scratch study at tt (one NMOS cascode gate moved 5 mV) moved the offset 19 uV; see the offset row |
 | R12 | noise split at 125 C | input gates about 200 Ohm (chopper cell), bias network a weak-inversion PMOS of about 250 MOhm, feedback chopper small; noise bench at every corner | see the noise row; per-device shares and the run at 125 C and 3.0 V were not run |
-| R13 | CI time | gain from a sine fit over 3 ms of chop-period means (post_gain, tests); settled dc points; 12 samples; docs/ci-time.md | measured CI time is in docs/ci-time.md and misses the 30 min aim; the full-period gain run (make gain-full) was not run |
+| R13 | CI time | gain from a sine fit over 3 ms of chop-period means (post_gain, tests); settled dc points; 12 samples; doc/ci-time.md | measured CI time is in doc/ci-time.md and misses the 30 min aim; the full-period gain run (make gain-full) was not run |
 | R14 | schedule overloaded step 2 | signoff/pending at each landing | the pending list holds every unbuilt part |
 | R15 | regulation loop had no crossover | error amplifier with one dominant pole drives the replica's tail; stab bench pm_ref, pm_ref_code0, pm_ref_code31; margin tests (60 deg two-pole loop, loop that never reaches 0 dB) | sim: 62.9-72.0 deg at codes 0, 16 and 31 at the three corners |
 | R16 | bias element loads the virtual nodes | bias element is a 0.4u/20u PMOS per side (a few fF), no poly resistor; rnoise bench checks that the kit's rppd makes its thermal noise (row rppd_noise) | sim: rppd noise within 0.4-0.9 % of sqrt(4kTR) at the three corners; the AC probe of each virtual node's capacitance and the per-element noise shares were not run |

@@ -33,5 +33,5 @@ files' times in build/signoff/ccia/spec, not from a profiler.
   read from the files' times in build/signoff/ccia/faults), core's noise row 38 s.
 
 What would shorten it, not done: a step limit above 20 ns during chopping (100 ns cut the dc bench by
-a third but stopped the gain and start-up runs at a chop edge, docs/failures.md); shorter dc
+a third but stopped the gain and start-up runs at a chop edge, doc/failures.md); shorter dc
 plateaus (the 100 us settling is seven loop time constants).
