@@ -25,8 +25,8 @@ is Cin/Cfb down to DC.
 
 ## Results
 
-Every figure below comes from one run: the clean-clone run of `.ci/run` on 2026-12-25 with an
-empty HOME (`signoff run` on signoff/ccia.toml and on signoff/core.toml, whole), on the schematic
+Every figure below comes from one run: the clean-clone run of `.ci/run` at commit 935e09d on
+2026-12-25 with an empty HOME (`signoff run` on signoff/ccia.toml and on signoff/core.toml, whole), on the schematic
 netlists (transistors, no layout, no extraction, no model). "Worst" is the worst figure over the
 corners tt, ss_cold and ff_hot, the listed temperatures and the mismatch dies of the row; a 3sigma
 entry is about the mean of 12 dies. The last line of both configurations was SIGNOFF OPEN: the

@@ -31,6 +31,10 @@ files' times in build/signoff/ccia/spec, not from a profiler.
   46 min 28 s of wall time (256 min of user CPU): ccia's spec check 1731 s, its faults check 1014 s
   (the three faults run side by side, and the start-up fault's three start-up runs set its length,
   read from the files' times in build/signoff/ccia/faults), core's noise row 38 s.
+- A third clean-clone run, at commit 935e09d (comments of the cells only changed, netlists and
+  figures the same), took 51 min 58 s of wall time (303 min of user CPU): ccia's spec check 2090 s,
+  its faults check 985 s, core's noise row 38 s. Wall time thus varies by about 10 % between
+  identical runs on this machine.
 
 What would shorten it, not done: a step limit above 20 ns during chopping (100 ns cut the dc bench by
 a third but stopped the gain and start-up runs at a chop edge, doc/failures.md); shorter dc
