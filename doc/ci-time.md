@@ -33,7 +33,7 @@ files' times in build/signoff/ccia/spec, not from a profiler.
   read from the files' times in build/signoff/ccia/faults), core's noise row 38 s.
 - A third clean-clone run, at commit 935e09d (comments of the cells only changed, netlists and
   figures the same), took 51 min 58 s of wall time (303 min of user CPU): ccia's spec check 2090 s,
-  its faults check 985 s, core's noise row 38 s. Wall time thus varies by about 10 % between
+  its faults check 985 s, core's noise row 38 s. Wall time thus varied by about 12 % between
   identical runs on this machine.
 
 What would shorten it, not done: a step limit above 20 ns during chopping (100 ns cut the dc bench by
