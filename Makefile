@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/ccia.toml
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all cells sim test signoff pytest corners gain-full clean
+.PHONY: all cells layout sim test signoff pytest crossings gain-full clean
 
 all: cells
 
@@ -13,12 +13,17 @@ cells: cells/coupling.spice
 cells/coupling.spice: cells/coupling.py
 	$(PYTHON) cells/coupling.py
 
+# the drawn core, from the kit's PCells
+layout: cells
+	mkdir -p build/gds
+	klayout -zz -r layout/core.py
+
 # the whole amplifier at typical: dc bench, figures printed
 sim: cells
 	signoff sim $(CONFIG) dc --corner tt --samples 0
 
 # what CI runs: every configuration in signoff/, whole, then the Python tests
-test: cells signoff pytest
+test: cells layout signoff pytest
 
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -26,10 +31,17 @@ signoff:
 pytest:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# the gain bench over a whole 100 Hz period (10.4 ms) at typical, outside CI: the fit over 3 ms
+# the gain bench over a whole 100 Hz period (10.15 ms) at typical, outside CI: the fit over 3 ms
 # that CI uses should agree with it within 0.02 dB
 gain-full: cells
-	signoff sim $(CONFIG) gain --corner tt --samples 0 --at tstop=10.4m --out build/gain-full
+	signoff sim $(CONFIG) gain --corner tt --samples 0 --at tstop=10.15m --out build/gain-full
+
+# each block's shortest bench at the corners where two effects cross, outside CI (doc/crossings.md)
+JOBS ?= 8
+CROSSINGS := ss_cold_36,ff_hot_30,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_wcs
+crossings: cells layout
+	signoff sim crossings/ccia.toml trim glitch noise stab startup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks
+	signoff sim crossings/ccia.toml dc --corner $(CROSSINGS) --samples 0 --at full=0 -j $(JOBS) --out build/crossings/dc
 
 clean:
 	rm -rf build

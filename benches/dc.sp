@@ -1,24 +1,21 @@
 * dc - offset, CMRR and full-scale gain of ccia, chopping, settled points (rows offset, cmrr, function*)
 .include cells/ccia.spice
-.param cm={vdd/2} duty=0.5
-.param tch=10u
+.param cm={vdd/2} duty=0.5 tch=10u
+* a point settles for tset, then two windows of twin; its figure is the later window
+.param tset=140u tsig=160u twin=20u
+.param tzero={tset+2*twin} tstep={tsig+2*twin}
+* full=0 leaves out the +-10 mV points
+.param full=1
+.csparam tch={tch} tset={tset} tsig={tsig} twin={twin} tzero={tzero} tstep={tstep} full={full}
 
-* supply: an ideal follower of a 100 us RC rise, clamped at the corner's supply once the rise has
-* passed 95 % (about 300 us), so the transient operating point (optran) powers the chip up from zero
-* with the clock held and every measurement sees exactly {vdd}; no drop, no noise
-vsup sup 0 {vdd}
-Rsup sup ramp 10k noisy=0
-Csup ramp 0 10n
-Esup vdd 0 vol='min(1.05 * v(ramp), {vdd})'
-vss vss 0 0
+.include benches/powerup.inc
 Xdut inp inn outp outn clk vdd 0 0 0 0 imon vdd vss ccia
 vimon imon 0 0
 
-* bridge: 1 kOhm source on each side around its common mode; the differential input is 0 until
-* 150 us, +10 mV until 300 us and -10 mV after (1 us edges), so the mid-rail run holds three points
+* bridge: 1 kOhm each side around its common mode; zero input, then +10 mV, then -10 mV (1 us edges)
 vcm bcm 0 {cm}
-vdp bp bcm pwl(0 0 150u 0 151u 5m 300u 5m 301u -5m)
-vdn bcm bn pwl(0 0 150u 0 151u 5m 300u 5m 301u -5m)
+vdp bp bcm pwl(0 0 {tzero} 0 {tzero+1u} 5m {tzero+tstep} 5m {tzero+tstep+1u} -5m)
+vdn bcm bn pwl(0 0 {tzero} 0 {tzero+1u} 5m {tzero+tstep} 5m {tzero+tstep+1u} -5m)
 Rbp bp inp 1k
 Rbn bn inn 1k
 
@@ -31,87 +28,146 @@ Cop outp 0 10p
 Con outn 0 10p
 
 .control
-* operating point: a 600 us power-up with the sources at their t = 0 values (the clock held low)
-* until the hold timer has run out (about 360 us at ss_cold); Newton alone does not converge on the
-* bias element's weak inversion, and optran steps above 100 ns stop now and then at the PTAT core.
-* ngspice forgets optran on reset, so it follows each reset.
-optran 0 0 0 100n 600u 0
 set wr_singlescale
-save v(outp) v(outn) v(vdd) v(xdut.hold) v(xdut.xcore.vgp) v(xdut.xcore.xota1.tail)
+save v(outp) v(outn) v(vdd) v(xdut.hold) v(xdut.xcore.vgp) v(xdut.xcore.vgn) v(xdut.xcore.tail)
+* input-referred with the nominal gain, in every sample alike
+let gain_nom = 100
+* largest drift between a point's two windows: uV at the input, and dB of full-scale gain
+let drift_max = 1
+let gain_drift_max = 0.005
 
-* each point: 100 us to settle (loop time constant about 15 us), then the mean over five whole chop
-* periods. Steps stay at most 20 ns: with 100 ns the gain and startup runs stopped at a chop edge
-* ('timestep too small' at the PTAT core's gate node).
+* signoff runs the nominal point with seed 1 and numbers mismatch samples from 1, so samples 2 and
+* up measure the zero-input points only: gain needs no mismatch and costs two points
+let signal = full
+if $seed > 1
+  let signal = 0
+end
 
-* mid-rail common mode: no signal, then +10 mV, then -10 mV
-tran 20n 450u
+* mid-rail common mode
+optran 0 0 0 100n 600u 0
+if signal > 0
+  let tstop = tzero + 2 * tstep
+else
+  let tstop = tzero
+end
+tran 20n $&tstop
 let vod = v(outp) - v(outn)
-meas tran hold_max max v(xdut.hold) from=0 to=450u
+let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
+meas tran hold_max max v(xdut.hold) from=0 to=$&tstop
 if hold_max > 0.5
   echo "error: the power-up switch closed during the run (hold $&hold_max V)"
   quit 1
 end
-meas tran vo_mid avg vod from=100u to=150u
-set vo_mid = "$&vo_mid"
-meas tran vo_pos avg vod from=250u to=300u
-set vo_pos = "$&vo_pos"
-meas tran vo_neg avg vod from=400u to=450u
-set vo_neg = "$&vo_neg"
-meas tran vg_cm avg v(xdut.xcore.vgp) from=100u to=150u
+meas tran vg_first avg vgd from=0 to=$&tch
+let vg_release_mv = 1e3 * vg_first
+echo "vg_release_mv = $&vg_release_mv"
+let a = tset
+let b = tset + twin
+let c = tset + 2 * twin
+meas tran vo_mid1 avg vod from=$&a to=$&b
+meas tran vo_mid avg vod from=$&b to=$&c
+let vgd_abs = abs(vgd)
+meas tran spike0 max vgd_abs from=$&b to=$&c
+let vos_drift_uv = 1e6 * (vo_mid - vo_mid1) / gain_nom
+echo "vos_drift_uv = $&vos_drift_uv"
+let spike0_mv = 1e3 * spike0
+echo "spike0_mv = $&spike0_mv"
+if abs(vos_drift_uv) gt drift_max
+  echo "error: the zero-input point is still moving ($&vos_drift_uv uV between windows)"
+  quit 1
+end
+meas tran vg_cm avg v(xdut.xcore.vgp) from=$&b to=$&c
 set vg_cm = "$&vg_cm"
-meas tran vdd_v avg v(vdd) from=100u to=150u
+meas tran vdd_v avg v(vdd) from=$&b to=$&c
 set vdd_v = "$&vdd_v"
+let vos_uv = 1e6 * vo_mid / gain_nom
+echo "vos_uv = $&vos_uv"
+
+if signal > 0
+  let a = tzero + tsig
+  let b = a + twin
+  let c = b + twin
+  meas tran vo_pos1 avg vod from=$&a to=$&b
+  meas tran vo_pos avg vod from=$&b to=$&c
+  meas tran spike max vgd_abs from=$&b to=$&c
+  let a = tzero + tstep + tsig
+  let b = a + twin
+  let c = b + twin
+  meas tran vo_neg1 avg vod from=$&a to=$&b
+  meas tran vo_neg avg vod from=$&b to=$&c
+  let gain_drift_db = 20 * log10((vo_pos - vo_neg) / (vo_pos1 - vo_neg1))
+  echo "gain_drift_db = $&gain_drift_db"
+  if abs(gain_drift_db) gt gain_drift_max
+    echo "error: the full-scale gain is still moving ($&gain_drift_db dB between windows)"
+    quit 1
+  end
+  let spike_mv = 1e3 * spike
+  echo "spike_mv = $&spike_mv"
+  let fs_gain_db = 20 * log10((vo_pos - vo_neg) / 20m)
+  echo "fs_gain_db = $&fs_gain_db"
+end
 
 * common mode 0.5 V down and up, each from its own power-up, no signal
 alterparam cm={vdd/2-0.5}
 reset
 optran 0 0 0 100n 600u 0
-tran 20n 150u
+tran 20n $&tzero
 let vod = v(outp) - v(outn)
-meas tran hold_lo max v(xdut.hold) from=0 to=150u
+let a = tset
+let b = tset + twin
+let c = tset + 2 * twin
+meas tran hold_lo max v(xdut.hold) from=0 to=$&tzero
 if hold_lo > 0.5
   echo "error: the power-up switch closed during the run (hold $&hold_lo V)"
   quit 1
 end
-meas tran vo_lo avg vod from=100u to=150u
+meas tran vo_lo1 avg vod from=$&a to=$&b
+meas tran vo_lo avg vod from=$&b to=$&c
 set vo_lo = "$&vo_lo"
-meas tran vg_lo avg v(xdut.xcore.vgp) from=100u to=150u
+set vo_lo1 = "$&vo_lo1"
+meas tran vg_lo avg v(xdut.xcore.vgp) from=$&b to=$&c
 set vg_lo = "$&vg_lo"
-meas tran vtail_lo avg v(xdut.xcore.xota1.tail) from=100u to=150u
+meas tran vtail_lo avg v(xdut.xcore.tail) from=$&b to=$&c
 set vtail_lo = "$&vtail_lo"
 alterparam cm={vdd/2+0.5}
 reset
 optran 0 0 0 100n 600u 0
-tran 20n 150u
+tran 20n $&tzero
 let vod = v(outp) - v(outn)
-meas tran hold_hi max v(xdut.hold) from=0 to=150u
+let a = tset
+let b = tset + twin
+let c = tset + 2 * twin
+meas tran hold_hi max v(xdut.hold) from=0 to=$&tzero
 if hold_hi > 0.5
   echo "error: the power-up switch closed during the run (hold $&hold_hi V)"
   quit 1
 end
-meas tran vo_hi avg vod from=100u to=150u
-set vo_hi = "$&vo_hi"
-meas tran vg_hi avg v(xdut.xcore.vgp) from=100u to=150u
-set vg_hi = "$&vg_hi"
-meas tran vtail_hi avg v(xdut.xcore.xota1.tail) from=100u to=150u
-set vtail_hi = "$&vtail_hi"
+meas tran vo_hi1 avg vod from=$&a to=$&b
+meas tran vo_hi avg vod from=$&b to=$&c
+meas tran vg_hi avg v(xdut.xcore.vgp) from=$&b to=$&c
+meas tran vtail_hi avg v(xdut.xcore.tail) from=$&b to=$&c
 
-let gain = (($vo_pos) - ($vo_neg)) / 20m
-let fs_gain_db = 20 * log10(gain)
-let vos_uv = 1e6 * ($vo_mid) / gain
-let cmrr_db = 20 * log10(gain / abs(($vo_hi) - ($vo_lo)))
-echo "fs_gain_db = $&fs_gain_db"
-echo "vos_uv = $&vos_uv"
-echo "cmrr_db = $&cmrr_db"
-let vos_lo_uv = 1e6 * ($vo_lo) / gain
-let vos_hi_uv = 1e6 * ($vo_hi) / gain
+let vos_lo_uv = 1e6 * ($vo_lo) / gain_nom
+let vos_hi_uv = 1e6 * vo_hi / gain_nom
+let lo_drift_uv = 1e6 * (($vo_lo) - ($vo_lo1)) / gain_nom
+let hi_drift_uv = 1e6 * (vo_hi - vo_hi1) / gain_nom
 echo "vos_lo_uv = $&vos_lo_uv"
 echo "vos_hi_uv = $&vos_hi_uv"
+echo "lo_drift_uv = $&lo_drift_uv"
+echo "hi_drift_uv = $&hi_drift_uv"
+if abs(lo_drift_uv) gt drift_max or abs(hi_drift_uv) gt drift_max
+  echo "error: a common-mode point is still moving ($&lo_drift_uv, $&hi_drift_uv uV between windows)"
+  quit 1
+end
+* the two common modes lie 1 V apart
+let cmrr_db = 20 * log10(gain_nom / abs(vo_hi - ($vo_lo)))
+echo "cmrr_db = $&cmrr_db"
 echo "gate_cm_v = $vg_cm"
 echo "gate_cm_lo_v = $vg_lo"
-echo "gate_cm_hi_v = $vg_hi"
+let vg_hi_v = vg_hi
+echo "gate_cm_hi_v = $&vg_hi_v"
 let vsd_tail_lo = ($vdd_v) - ($vtail_lo)
-let vsd_tail_hi = ($vdd_v) - ($vtail_hi)
+let vsd_tail_hi = ($vdd_v) - vtail_hi
 echo "tail_vsd_lo_v = $&vsd_tail_lo"
 echo "tail_vsd_hi_v = $&vsd_tail_hi"
 .endc

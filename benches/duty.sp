@@ -1,17 +1,12 @@
 * duty - residual offset of ccia with the chop clock's duty at 49.9 % and 50.1 %, chopping (rows offset_duty_*)
-* input-referred with the nominal gain of 100
 .include cells/ccia.spice
 .param cm={vdd/2} duty=0.499
 .param tch=10u
+* settling, then two windows; the figure is the later window
+.param tset=140u twin=20u
+.csparam tset={tset} twin={twin} tstop={tset+2*twin}
 
-* supply: an ideal follower of a 100 us RC rise, clamped at the corner's supply once the rise has
-* passed 95 % (about 300 us), so the transient operating point (optran) powers the chip up from zero
-* with the clock held and every measurement sees exactly {vdd}; no drop, no noise
-vsup sup 0 {vdd}
-Rsup sup ramp 10k noisy=0
-Csup ramp 0 10n
-Esup vdd 0 vol='min(1.05 * v(ramp), {vdd})'
-vss vss 0 0
+.include benches/powerup.inc
 Xdut inp inn outp outn clk vdd 0 0 0 0 imon vdd vss ccia
 vimon imon 0 0
 
@@ -27,37 +22,54 @@ Rclk clks clk 1k
 Cop outp 0 10p
 Con outn 0 10p
 
-
 .control
-* operating point: a 600 us power-up with the sources at their t = 0 values (the clock held low)
-* until the hold timer has run out (about 360 us at ss_cold); Newton alone does not converge on the
-* bias element's weak inversion, and optran steps above 100 ns stop now and then at the PTAT core.
-* ngspice forgets optran on reset, so it follows each reset.
-optran 0 0 0 100n 600u 0
 save v(outp) v(outn) v(xdut.hold)
-tran 20n 150u
+* input-referred with the nominal gain
+let gain_nom = 100
+* largest drift between the two windows, uV at the input
+let drift_max = 1
+
+optran 0 0 0 100n 600u 0
+tran 20n $&tstop
 let vod = v(outp) - v(outn)
-meas tran vo_lo avg vod from=100u to=150u
-meas tran hold_max max v(xdut.hold) from=0 to=150u
+let a = tset
+let b = tset + twin
+meas tran hold_max max v(xdut.hold) from=0 to=$&tstop
 if hold_max > 0.5
   echo "error: the power-up switch closed during the run (hold $&hold_max V)"
   quit 1
 end
+meas tran vo_lo1 avg vod from=$&a to=$&b
+meas tran vo_lo avg vod from=$&b to=$&tstop
 set vo_lo = "$&vo_lo"
+set vo_lo1 = "$&vo_lo1"
+
 alterparam duty=0.501
 reset
 optran 0 0 0 100n 600u 0
-tran 20n 150u
+tran 20n $&tstop
 let vod = v(outp) - v(outn)
-meas tran vo_hi avg vod from=100u to=150u
-meas tran hold_max max v(xdut.hold) from=0 to=150u
+let a = tset
+let b = tset + twin
+meas tran hold_max max v(xdut.hold) from=0 to=$&tstop
 if hold_max > 0.5
   echo "error: the power-up switch closed during the run (hold $&hold_max V)"
   quit 1
 end
-let vos_d499_uv = 1e6 * ($vo_lo) / 100
-let vos_d501_uv = 1e6 * vo_hi / 100
+meas tran vo_hi1 avg vod from=$&a to=$&b
+meas tran vo_hi avg vod from=$&b to=$&tstop
+
+let vos_d499_uv = 1e6 * ($vo_lo) / gain_nom
+let vos_d501_uv = 1e6 * vo_hi / gain_nom
+let d499_drift_uv = 1e6 * (($vo_lo) - ($vo_lo1)) / gain_nom
+let d501_drift_uv = 1e6 * (vo_hi - vo_hi1) / gain_nom
 echo "vos_d499_uv = $&vos_d499_uv"
 echo "vos_d501_uv = $&vos_d501_uv"
+echo "d499_drift_uv = $&d499_drift_uv"
+echo "d501_drift_uv = $&d501_drift_uv"
+if abs(d499_drift_uv) gt drift_max or abs(d501_drift_uv) gt drift_max
+  echo "error: the offset is still moving ($&d499_drift_uv, $&d501_drift_uv uV between windows)"
+  quit 1
+end
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""startup - settling of the chop-period mean of the output and IMON at the end, fast and slow ramps."""
+"""startup - settling of the chop-period mean of the output, IMON at the end and the virtual nodes after
+the power-up switch opens, fast and slow ramps."""
 
 import argparse
 import sys
@@ -11,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from ccia import measure, waves  # noqa: E402
 
-COLUMNS = ["vdd", "vout", "vin", "imon"]
+COLUMNS = ["vdd", "vout", "vin", "imon", "hold", "vgd"]
 
 
 def imon_end(w, period, t0):
@@ -31,6 +32,18 @@ def settle(w, period, t0, n_final, tol, lo_db, hi_db):
     return measure.settle_time(tm, vout, t90, final, tol)
 
 
+def release(w, period, t0, bound):
+    """Virtual-node differential in the first whole chop period after hold falls, and the time from
+    the fall until every period mean stays within bound."""
+    t = w["time"]
+    t_fall = measure.last_fall(t, w["hold"], 0.5 * w["vdd"][-1])
+    centres, means = measure.period_means(t, w["vgd"], period, t0)
+    after = centres - period / 2 >= t_fall
+    if not after.any():
+        raise ValueError(f"no whole chop period after the release at {t_fall * 1e6:.1f} us")
+    return abs(means[after][0]), measure.settle_below(centres, means, t_fall, bound)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ramps", nargs="+", default=["fast", "slow"],
@@ -41,12 +54,17 @@ def main(argv=None):
     parser.add_argument("--tol", type=float, default=0.01, help="relative settling band")
     parser.add_argument("--gain-min", type=float, default=39.5, help="least final/input, dB")
     parser.add_argument("--gain-max", type=float, default=40.5, help="largest final/input, dB")
+    parser.add_argument("--vg-bound", type=float, default=1e-3, help="virtual-node band after release, V")
     args = parser.parse_args(argv)
-    imon, settle_s, failed, unsettled = {}, {}, [], []
+    imon, settle_s, vg, vg_settle, failed, unsettled = {}, {}, {}, {}, [], []
     for name in args.ramps:
         try:
             w = waves.read_wrdata(waves.signoff_path(f"startup_{name}.txt"), COLUMNS, x="time")
             imon[name] = imon_end(w, args.period, args.t0)
+            try:
+                vg[name], vg_settle[name] = release(w, args.period, args.t0, args.vg_bound)
+            except measure.NeverSettles as err:
+                unsettled.append(f"{name} ramp, virtual nodes: {err}")
             settle_s[name] = settle(w, args.period, args.t0, args.final_periods,
                                     args.tol, args.gain_min, args.gain_max)
         except measure.NeverSettles as err:
@@ -58,6 +76,9 @@ def main(argv=None):
         print(f"iref_min_ua = {measure.worst_min(imon)[1] * 1e6:.4f}")
     if len(settle_s) == len(args.ramps):
         print(f"settle_us = {measure.worst_max(settle_s)[1] * 1e6:.3f}")
+    if len(vg_settle) == len(args.ramps):
+        print(f"release_vg_mv = {measure.worst_max(vg)[1] * 1e3:.4f}")
+        print(f"release_settle_us = {measure.worst_max(vg_settle)[1] * 1e6:.3f}")
     for name in args.ramps:
         if name in imon:
             print(f"imon_{name}_ua = {imon[name] * 1e6:.4f}")

@@ -1,7 +1,6 @@
 * rnoise - thermal noise of the kit's rppd in .noise against sqrt(4 k T R) (row rppd_noise)
-* A noise figure of the amplifier is trusted only if the kit's poly resistor makes its noise here:
-* about 130 kOhm in five segments, as ota2's nulling resistor, read against its own DC resistance
-* with 1 uA through it (a noiseless source). The figure is the open-circuit noise voltage at 1 kHz.
+* 130 kOhm in five segments as ota2's nulling resistor, 1 uA through it from a noiseless source;
+* open-circuit noise at 1 kHz against its own DC resistance
 isig 0 a dc 1u ac 1
 XR1 a r1 0 rppd w=0.5u l=50u
 XR2 r1 r2 0 rppd w=0.5u l=50u

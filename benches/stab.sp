@@ -4,14 +4,7 @@
 .include cells/ccia.spice
 .param code4=1 code3=0 code2=0 code1=0 code0=0
 
-* supply: an ideal follower of a 100 us RC rise, clamped at the corner's supply once the rise has
-* passed 95 % (about 300 us), so the transient operating point (optran) powers the chip up from zero
-* with the clock held and every measurement sees exactly {vdd}; no drop, no noise
-vsup sup 0 {vdd}
-Rsup sup ramp 10k noisy=0
-Csup ramp 0 10n
-Esup vdd 0 vol='min(1.05 * v(ramp), {vdd})'
-vss vss 0 0
+.include benches/powerup.inc
 vt4 trim4 0 {code4*vdd}
 vt3 trim3 0 {code3*vdd}
 vt2 trim2 0 {code2*vdd}
@@ -45,10 +38,6 @@ Cop xp 0 10p
 Con xn 0 10p
 
 .control
-* operating point: a 600 us power-up with the sources at their t = 0 values (the clock held low)
-* until the hold timer has run out (about 360 us at ss_cold); Newton alone does not converge on the
-* bias element's weak inversion, and optran steps above 100 ns stop now and then at the PTAT core.
-* ngspice forgets optran on reset, so it follows each reset.
 optran 0 0 0 100n 600u 0
 op
 let hold_op = v(hold)

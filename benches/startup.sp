@@ -1,5 +1,5 @@
-* startup - supply ramps of 1 us and 1 ms with 10 mV on the bridge: IMON at the end and output settling
-* (rows startup_iref, startup_time)
+* startup - supply ramps of 1 us and 1 ms with 10 mV on the bridge: IMON at the end, output settling and
+* the virtual nodes after release (rows startup_iref, startup_time, release_vg)
 .include cells/ccia.spice
 .param tramp=1u tch=10u
 
@@ -25,14 +25,16 @@ Con outn 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(outp) v(outn) v(bp) v(bn) i(vimon)
+save v(vdd) v(outp) v(outn) v(bp) v(bn) i(vimon) v(xdut.hold) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 
 tran 20n 700u uic
 let vout = v(outp) - v(outn)
 let vin = v(bp) - v(bn)
 let vdd = v(vdd)
 let imon = i(vimon)
-wrdata startup_fast.txt vdd vout vin imon
+let hold = v(xdut.hold)
+let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
+wrdata startup_fast.txt vdd vout vin imon hold vgd
 
 alterparam tramp=1m
 reset
@@ -41,6 +43,8 @@ let vout = v(outp) - v(outn)
 let vin = v(bp) - v(bn)
 let vdd = v(vdd)
 let imon = i(vimon)
-wrdata startup_slow.txt vdd vout vin imon
+let hold = v(xdut.hold)
+let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
+wrdata startup_slow.txt vdd vout vin imon hold vgd
 .endc
 .end

@@ -102,8 +102,9 @@ XNA na na vss vss sg13_hv_nmos w=16u l=16u
 XNC1 reg_o na vss vss sg13_hv_nmos w=16u l=16u
 XNC2 reg_o na vss vss sg13_hv_nmos w=16u l=16u
 XNC3 reg_o na vss vss sg13_hv_nmos w=16u l=16u
-* dominant pole at the error amplifier output, 11 pF
-XCX reg_o vss cap_cmim w=85u l=85u
+* dominant pole at the error amplifier output, 11 pF in two units below the kit's largest MIM
+XCX1 reg_o vss cap_cmim w=60.1u l=60.1u
+XCX2 reg_o vss cap_cmim w=60.1u l=60.1u
 * tail driver: error voltage to current
 XMG pg reg_i gs vss sg13_hv_nmos w=8u l=2u
 * degeneration, 104 kOhm: bounds the tail current, sets loop gm
@@ -155,8 +156,9 @@ XPH1 th1 vss vdd vdd sg13_hv_pmos w=0.5u l=100u
 XPH2 th2 vss th1 vdd sg13_hv_pmos w=0.5u l=100u
 XPH3 th3 vss th2 vdd sg13_hv_pmos w=0.5u l=100u
 XPH4 tc vss th3 vdd sg13_hv_pmos w=0.5u l=100u
-* timer cap
-XCT tc vss cap_cmim w=85u l=85u
+* timer cap, two units as XCX
+XCT1 tc vss cap_cmim w=60.1u l=60.1u
+XCT2 tc vss cap_cmim w=60.1u l=60.1u
 * reset while not ready: 8x the start-up diode, outruns the timer source
 XRS tc rdyn vss vss sg13_hv_nmos w=8u l=4u
 * threshold inverter: strong pmos, weak nmos, trips near vdd - |vtp|

@@ -1,5 +1,5 @@
 .subckt ota1 vgp vgn fa fb na nb la lb qa qb o1p o1n vref1 vcmi vbr isnk1 isnk2 isrc1 isrc2 cmfb1_o cmfb1_i
-+ vdd_tail vdd vss
++ tail vdd_tail vdd vss
 
 * tail bias
 * diode on isnk1: 2.5 uA unit, L 2u for mirror accuracy
@@ -31,9 +31,10 @@ XMCB o1p isrc2 nb vss sg13_hv_nmos w=32u l=10u ng=4
 
 * cgd neutralisation
 * half-width pair device, off, drain and source on the opposite fold node: twice its overlap
-* equals the pair's cgd, so the cascodes' square wave at the fold nodes no longer reaches vgp/vgn
-XMNA fb vgp fb vdd sg13_hv_pmos w=42u l=1u ng=6
-XMNB fa vgn fa vdd sg13_hv_pmos w=42u l=1u ng=6
+* equals the pair's cgd, so the cascodes' square wave at the fold nodes no longer reaches vgp/vgn;
+* bulk on the tail so that they share the pair's well
+XMNA fb vgp fb tail sg13_hv_pmos w=42u l=1u ng=6
+XMNB fa vgn fa tail sg13_hv_pmos w=42u l=1u ng=6
 
 * pmos loads, chopped by the demodulator
 * long L for low gm; 2.5 uA each set by CMFB1

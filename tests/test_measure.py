@@ -357,7 +357,7 @@ class Worst(unittest.TestCase):
                     measure.worst_min(values)
 
 
-# ---- the post scripts on synthetic records ------------------------------------------
+# the post scripts on synthetic records
 
 def write_wrdata(path, columns):
     names = list(columns)
@@ -447,6 +447,37 @@ class Drift(unittest.TestCase):
                 measure.drift_pct(value, reference)
 
 
+class LastFall(unittest.TestCase):
+    def test_known_answer(self):
+        t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+        y = np.array([0.0, 3.0, 0.0, 3.0, 3.0, 0.0])
+        self.assertAlmostEqual(measure.last_fall(t, y, 1.0), 4 + 2 / 3, places=12)
+
+    def test_rising_edge_only(self):
+        t = np.array([0.0, 1.0, 2.0])
+        with self.assertRaises(MeasureError):
+            measure.last_fall(t, np.array([0.0, 1.0, 3.0]), 1.5)
+        with self.assertRaises(MeasureError):
+            measure.last_fall(t, np.array([3.0, 0.0, 3.0]), 1.5)
+
+
+class SettleBelow(unittest.TestCase):
+    def test_known_answer_both_signs(self):
+        t = np.arange(10.0)
+        for sign in (1, -1):
+            y = sign * np.array([5, 4, 3, 2, 0.5, 1.5, 0.5, 0.2, 0.1, 0.0])
+            self.assertEqual(measure.settle_below(t, y, 0.5, 1.0), 5.5)
+
+    def test_never_and_garbled(self):
+        t = np.arange(4.0)
+        with self.assertRaises(NeverSettles):
+            measure.settle_below(t, np.array([0.1, 0.1, 0.1, 2.0]), 0.0, 1.0)
+        with self.assertRaises(MeasureError):
+            measure.settle_below(t, np.array([0.1, np.nan, 0.1, 0.1]), 0.0, 1.0)
+        with self.assertRaises(MeasureError):
+            measure.settle_below(t, np.zeros(4), 5.0, 1.0)
+
+
 class PostStabDrift(unittest.TestCase):
     def test_drift_figure(self):
         with tempfile.TemporaryDirectory() as d:
@@ -466,14 +497,19 @@ class PostStabDrift(unittest.TestCase):
             self.assertNotEqual(rc, 0)
 
 
-def startup_record(t_ramp, tau, gain=100.0, t_end=1.6e-3, imon_end=10e-6, seed=3):
+def startup_record(t_ramp, tau, gain=100.0, t_end=1.6e-3, imon_end=10e-6, seed=3,
+                   t_release=None, vg0=5e-3, tau_vg=20e-6):
     t = uneven_time(t_end, 1e-6, seed)
     vdd = 3.3 * np.clip(t / t_ramp, 0, 1)
     t90 = 0.9 * t_ramp
     vin = 10e-3 + 2e-3 * np.sin(2 * np.pi * t / T)
     vout = gain * 10e-3 * (1 - np.exp(-np.clip(t - t90, 0, None) / tau)) + 0.2 * np.sin(2 * np.pi * t / T)
     imon = imon_end * (1 - np.exp(-t / 20e-6))
-    return {"time": t, "vdd": vdd, "vout": vout, "vin": vin, "imon": imon}
+    t_release = t_ramp + 100e-6 if t_release is None else t_release
+    hold = np.where(t < t_release, vdd, 0.0)
+    vgd = vg0 * np.exp(-np.clip(t - t_release, 0, None) / tau_vg) * (t >= t_release)
+    vgd = vgd + 0.01 * np.sin(2 * np.pi * t / T)
+    return {"time": t, "vdd": vdd, "vout": vout, "vin": vin, "imon": imon, "hold": hold, "vgd": vgd}
 
 
 class PostStartup(unittest.TestCase):
@@ -491,6 +527,39 @@ class PostStartup(unittest.TestCase):
                 self.assertAlmostEqual(fig["imon_fast_ua"], 1e6 * i_fast, delta=1e-3)
                 self.assertAlmostEqual(fig["imon_slow_ua"], 1e6 * i_slow, delta=1e-3)
                 self.assertAlmostEqual(fig["iref_min_ua"], 9.0, delta=1e-3)
+
+    def test_release_both_orders(self):
+        # 5 mV falling with 20 us, then 8 mV with 40 us: 1 mV is passed after 32 us and 83 us
+        for fast, slow in (((5e-3, 20e-6), (8e-3, 40e-6)), ((8e-3, 40e-6), (5e-3, 20e-6))):
+            with self.subTest(fast=fast), tempfile.TemporaryDirectory() as d:
+                write_wrdata(Path(d) / "startup_fast.txt",
+                             startup_record(1e-6, 30e-6, vg0=fast[0], tau_vg=fast[1], t_release=203e-6))
+                write_wrdata(Path(d) / "startup_slow.txt",
+                             startup_record(1e-3, 30e-6, vg0=slow[0], tau_vg=slow[1], t_release=1.1035e-3))
+                rc, fig, err = run_post("post_startup.py", d)
+                self.assertEqual(rc, 0, err)
+                self.assertAlmostEqual(fig["release_settle_us"], 1e6 * 40e-6 * math.log(8), delta=10)
+                first = 8e-3 * np.exp(-12e-6 / 40e-6)
+                self.assertAlmostEqual(fig["release_vg_mv"], 1e3 * first, delta=1.5)
+                self.assertGreater(fig["release_vg_mv"], 4.0)
+
+    def test_release_never_settles(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_wrdata(Path(d) / "startup_fast.txt", startup_record(1e-6, 30e-6, vg0=20e-3, tau_vg=1.0))
+            write_wrdata(Path(d) / "startup_slow.txt", startup_record(1e-3, 30e-6))
+            rc, fig, err = run_post("post_startup.py", d)
+            self.assertEqual(rc, 0, err)
+            self.assertIn("virtual nodes: never settles", err)
+            self.assertNotIn("release_settle_us", fig)
+            self.assertIn("settle_us", fig)
+
+    def test_hold_never_falls(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_wrdata(Path(d) / "startup_fast.txt", startup_record(1e-6, 30e-6, t_release=1.0))
+            write_wrdata(Path(d) / "startup_slow.txt", startup_record(1e-3, 30e-6))
+            rc, fig, err = run_post("post_startup.py", d)
+            self.assertNotEqual(rc, 0)
+            self.assertIn("falling edge", err)
 
     def test_never_settles(self):
         for gain in (30.0, -100.0, 200.0):

@@ -32,7 +32,7 @@ def _positive(value, what):
     return value
 
 
-# ---- means over whole chop periods --------------------------------------------------
+# means over whole chop periods
 
 def period_means(t, y, period, t0=0.0, min_periods=1):
     """Mean of y over [t0 + k T, t0 + (k+1) T] for each whole window inside the record."""
@@ -59,7 +59,7 @@ def _integral_at(t, y, tau):
     return cum[i] + (tau - t[i]) * (y[i] + y_tau) / 2
 
 
-# ---- in-phase / quadrature fit ------------------------------------------------------
+# in-phase / quadrature fit
 
 class Sine(NamedTuple):
     amplitude: float
@@ -109,7 +109,7 @@ def _wrap_deg(phi):
     return phi
 
 
-# ---- loop margins -------------------------------------------------------------------
+# loop margins
 
 class Margin(NamedTuple):
     fc_hz: float
@@ -175,7 +175,7 @@ def drift_pct(value, reference):
     return 100.0 * (value / reference - 1.0)
 
 
-# ---- settling -----------------------------------------------------------------------
+# settling
 
 class NeverSettles(MeasureError):
     pass
@@ -231,7 +231,39 @@ def first_crossing(t, y, level):
     return t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1])
 
 
-# ---- peak-to-peak ------------------------------------------------------------------
+def last_fall(t, y, level):
+    """Last time y falls through level, linear between samples; y must end below it."""
+    t, y = _record(t, y, what="falling edge")
+    down = np.flatnonzero((y[:-1] >= level) & (y[1:] < level))
+    if len(down) == 0:
+        raise MeasureError(f"falling edge: never falls through {level:.6g}")
+    if y[-1] >= level:
+        raise MeasureError(f"falling edge: ends at {y[-1]:.6g}, above {level:.6g}")
+    k = down[-1]
+    return t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+
+
+def settle_below(t, y, t_start, bound):
+    """From t_start to the first mean after which every |mean| stays within bound."""
+    t, y = _record(t, y, what="settling", min_len=1)
+    t_start = float(t_start)
+    if not math.isfinite(t_start):
+        raise MeasureError("settling: start time is not finite")
+    _positive(bound, "bound")
+    after = t > t_start
+    if not after.any():
+        raise MeasureError(f"settling: no mean after the start at {t_start:.6g} s")
+    t, y = t[after], y[after]
+    outside = np.flatnonzero(np.abs(y) > bound)
+    if len(outside) == 0:
+        return t[0] - t_start
+    k = outside[-1] + 1
+    if k == len(t):
+        raise NeverSettles(f"never settles: last mean {y[-1]:.6g} is beyond {bound:.3g}")
+    return t[k] - t_start
+
+
+# peak-to-peak
 
 def peak_to_peak(t, y, t_from, t_to, min_samples=3):
     """Largest minus least of y over the samples with t_from <= t <= t_to."""
@@ -249,7 +281,7 @@ def peak_to_peak(t, y, t_from, t_to, min_samples=3):
     return float(np.max(y[inside]) - np.min(y[inside]))
 
 
-# ---- worst of a set -----------------------------------------------------------------
+# worst of a set
 
 def _checked(values):
     values = dict(values)

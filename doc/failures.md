@@ -80,3 +80,43 @@ signoff saw an error under startup_iref, not a failed figure, and the clean-clon
 faults check.
 Fix: "never settles" is a measured result, so post_startup now prints IMON, leaves settle_us out
 (its row then fails as not measured) and exits 0; a missing or garbled record still exits non-zero.
+
+## The layout picture overran its size with the kit's stipples
+Cause: a dense layout of random metal rectangles, 200 um a side, rendered 800 px wide in the kit's
+layer colours and stipple patterns, gave a 380 kB PNG, because the stipples leave PNG's compression
+little to find.
+Fix: layout/render.py tries the stipples first, then outlines, then 600 px, and keeps the first
+picture under 300 kB. The committed picture is replaced only when one fits.
+
+## The core's layout script found no room for a gate stub
+Cause: in the first floorplan the gate bar of a one-finger device was only as long as its poly, so on
+the feedback chopper's 2u/0.4u PMOS the gate stub and the drain stub could not both keep the Metal2
+spacing, and layout/core.py stopped with "no room for a stub of p2b".
+Fix: every gate bar runs 0.7 um past the outer fingers on Metal1, and devices in a row sit 1.8 um
+apart, so a gate stub can always start beside the drain strip.
+
+## NW.e1 on every ntap row of the core
+Cause: the ntap rows sat 0.5 um inside their NWell, and inside ThickGateOx the kit asks 0.62 um of
+NWell round an ntap (23 markers).
+Fix: each well now reaches 0.8 um beyond its ntap row on every side.
+
+## Via3 without an endcap at the ends of the array's Metal3 lines
+Cause: the Metal3 lines that carry the feedback units and the inner dummy units out of the capacitor
+array ended at the centre of their end vias, which V3.c1 refuses (8 markers).
+Fix: both ends of each line carry a 0.4 um Metal3 pad round the via.
+
+## Two stubs of one net made a wrong Via2 and a Metal2 notch
+Cause: the stub placement let stubs of the same net sit at any distance, so two vias 0.05 um apart
+merged into one cut that is not 0.19 um square (V2.a), and two stubs 0.45 um apart left a 0.15 um
+notch (M2.b).
+Fix: stubs of one net in a channel either share the same position and via or keep 0.55 um apart.
+
+## The extracted virtual nodes coupled unequally to hold and the fold nodes
+Cause: in the first extraction vgp had 16 fF to hold and vgn almost none, the fold nodes coupled
+8.5 fF to vgp and 4.8 fF to vgn, and the first stage's output o1p 3.3 fF to vgp. The pair's gates
+and drains left the pair rows into one channel, vgp's track lay beside hold's, and Metal4 trunks of
+other nets ran beside the virtual nodes' trunks.
+Fix: the pair's drains leave on the other side of each row from its gates (the lower pair row is
+mirrored), every virtual-node track lies between vss shields with a gap to the other tracks, and
+no other trunk but vss runs within 3 um of a virtual node's trunk. The extraction then gives
+fa 3.7 fF to vgp and 3.4 fF to vgn, fb 3.5 and 3.6 fF, hold 0.8 and 1.7 fF, o1p 1.9 fF to vgp.
