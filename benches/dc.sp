@@ -50,7 +50,7 @@ if signal > 0
 else
   let tstop = tzero
 end
-tran 20n $&tstop
+tran 50n $&tstop
 let vod = v(outp) - v(outn)
 let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
 meas tran hold_max max v(xdut.hold) from=0 to=$&tstop
@@ -111,7 +111,7 @@ end
 alterparam cm={vdd/2-0.5}
 reset
 optran 0 0 0 100n 600u 0
-tran 20n $&tzero
+tran 50n $&tzero
 let vod = v(outp) - v(outn)
 let a = tset
 let b = tset + twin
@@ -132,7 +132,7 @@ set vtail_lo = "$&vtail_lo"
 alterparam cm={vdd/2+0.5}
 reset
 optran 0 0 0 100n 600u 0
-tran 20n $&tzero
+tran 50n $&tzero
 let vod = v(outp) - v(outn)
 let a = tset
 let b = tset + twin

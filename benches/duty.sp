@@ -30,7 +30,7 @@ let gain_nom = 100
 let drift_max = 1
 
 optran 0 0 0 100n 600u 0
-tran 20n $&tstop
+tran 50n $&tstop
 let vod = v(outp) - v(outn)
 let a = tset
 let b = tset + twin
@@ -47,7 +47,7 @@ set vo_lo1 = "$&vo_lo1"
 alterparam duty=0.501
 reset
 optran 0 0 0 100n 600u 0
-tran 20n $&tstop
+tran 50n $&tstop
 let vod = v(outp) - v(outn)
 let a = tset
 let b = tset + twin

@@ -30,7 +30,7 @@ optran 0 0 0 100n 600u 0
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(bp) v(bn) v(xdut.hold)
-tran 20n $&tstop
+tran 50n $&tstop
 meas tran hold_max max v(xdut.hold) from=0 to=$&tstop
 if hold_max > 0.5
   echo "error: the power-up switch closed during the run (hold $&hold_max V)"

@@ -27,7 +27,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(outp) v(outn) v(bp) v(bn) i(vimon) v(xdut.hold) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 
-tran 20n 700u uic
+tran 50n 700u uic
 let vout = v(outp) - v(outn)
 let vin = v(bp) - v(bn)
 let vdd = v(vdd)
@@ -38,7 +38,7 @@ wrdata startup_fast.txt vdd vout vin imon hold vgd
 
 alterparam tramp=1m
 reset
-tran 20n 1.6m uic
+tran 50n 1.6m uic
 let vout = v(outp) - v(outn)
 let vin = v(bp) - v(bn)
 let vdd = v(vdd)

@@ -264,6 +264,7 @@ SHIELD_WIDTH = 0.6
 SHIELD_PITCH = SHIELD_WIDTH + TRACK_PITCH - 0.3
 SHIELD_GAP = 1.4
 VIRTUAL_CLEARANCE = 3.0
+TRUNK_REACH = 3.0
 TRUNK_PITCH = 0.8
 
 
@@ -624,6 +625,14 @@ def main():
             track[1] = x if track[1] is None else min(track[1], x)
             track[2] = x if track[2] is None else max(track[2], x)
 
+    # both virtual nodes span the same length, so a trunk that crosses one crosses the other alike
+    for channel in range(len(rows) + 1):
+        spans = [tracks[channel, net] for net in VIRTUAL if (channel, net) in tracks]
+        if len(spans) == 2 and all(span[1] is not None for span in spans):
+            x0, x1 = min(span[1] for span in spans), max(span[2] for span in spans)
+            for span in spans:
+                span[1], span[2] = x0, x1
+
     # shields span the virtual nodes' tracks
     for (channel, name), track in tracks.items():
         if name.startswith("vss/"):
@@ -636,7 +645,9 @@ def main():
     for (channel, name), track in tracks.items():
         by_net.setdefault(name.split("/")[0], []).append(track)
     trunk_used = list(m4_used)
-    for net in sorted(by_net, key=lambda n: -len(by_net[n])):
+    # the virtual nodes' trunks last, in a column no clock or hold track reaches within TRUNK_REACH:
+    # a track end 2 um from one trunk alone gave 0.03 fF, about 5 uV of offset
+    for net in sorted(by_net, key=lambda n: (n in VIRTUAL, -len(by_net[n]))):
         net_tracks = by_net[net]
         net_tracks = [t for t in net_tracks if t[1] is not None]
         if len(net_tracks) < 2:
@@ -648,6 +659,11 @@ def main():
         for step in range(4000):
             x = round((mid + (step + 1) // 2 * TRUNK_PITCH * (1 if step % 2 else -1)) / 0.005) * 0.005
             if not 2.0 < x < width - 2.0 or not free(trunk_used, x, y0 - 0.2, y1 + 0.2, net, 0.15):
+                continue
+            if net in VIRTUAL and any(track[1] - TRUNK_REACH <= x <= track[2] + TRUNK_REACH
+                                      and y0 - 0.2 <= track[0] <= y1 + 0.2
+                                      for (_, name), track in tracks.items()
+                                      if name in CLOCKS | {"hold"} and track[1] is not None):
                 continue
             if all(abs(x - (ux0 + ux1) / 2) > VIRTUAL_CLEARANCE or y0 > uy1 or y1 < uy0
                    for ux0, ux1, uy0, uy1, other in trunk_used

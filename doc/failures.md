@@ -120,3 +120,32 @@ Fix: the pair's drains leave on the other side of each row from its gates (the l
 mirrored), every virtual-node track lies between vss shields with a gap to the other tracks, and
 no other trunk but vss runs within 3 um of a virtual node's trunk. The extraction then gives
 fa 3.7 fF to vgp and 3.4 fF to vgn, fb 3.5 and 3.6 fF, hold 0.8 and 1.7 fF, o1p 1.9 fF to vgp.
+
+## The cold offset was the tail of a saturated power-up
+Cause: every chopping bench powers up with CLK held, and the first cut left the output saturated at
+release (-1.67 V on one die at -55 C). Its recovery through Cfb left 11-16 mV between vgp and vgn
+that the bias network drains over milliseconds, so the 100-150 us window at -55 C read -64.6 to
++46.6 uV over 12 dies (3 sigma 83.4 uV), and 0.1 % of duty turned the leftover ripple into 30-50 uV
+on the duty rows. This is the first attempt on rows offset, offset_duty_lo and offset_duty_hi.
+Fix: with hold high, core now shorts o1p to o1n and outp to outn, so release leaves no charge on
+Cfb and the output starts within 101 times ota1's offset (56-69 mV on dies 3 and 11 at ss_cold,
+schematic). Each dc and duty point settles for 140 us, then two windows of two chop periods; the
+figure is the later window, and the run fails if the two differ by more than 1 uV at the input.
+Dies 1 and 2 at ss_cold then read -1.5 and +3.2 uV (`signoff sim signoff/ccia.toml dc --corner
+ss_cold --samples 2`, schematic, 2026-12-25).
+
+## The drawn core read -12.7 uV of offset with no mismatch
+Cause: in the first extraction the demodulator's clock d1 coupled 0.08 fF to vgn and nothing to vgp,
+at the end of a clock track beside vgn's Metal4 trunk. Each demodulator edge then put its charge on
+one virtual node only. Scratch runs of the dc bench's zero-input point at tt on copies of the
+extracted netlist located it: making the clock couplings of ip/in, of the fold nodes or of fp/fn
+equal moved the offset by less than 0.3 uV, making those of vgp and vgn equal moved it to +0.03 uV.
+This is the second attempt on row offset.
+Fix: the virtual nodes' trunks are placed last, in a column that no clock or hold track reaches
+within 3 um, and the two virtual-node tracks of a channel span the same length. The extraction then
+shows no clock coupling to vgp or vgn above 0.001 fF, and hold couples 0.83 and 0.92 fF.
+
+## The drift check stopped a settled run
+Cause: in ngspice's control language `let moving = a > b` writes the value of `let moving = a` to a
+file named b, so the dc bench's first drift check stopped a settled run.
+Fix: the comparisons sit in the `if` line itself, with `gt`.
