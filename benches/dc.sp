@@ -4,9 +4,10 @@
 * a point settles for tset, then two windows of twin; its figure is the later window
 .param tset=140u tsig=160u twin=20u
 .param tzero={tset+2*twin} tstep={tsig+2*twin}
-* full=0 leaves out the +-10 mV points
-.param full=1
+* full=0 leaves out the +-10 mV points, cmpoints=0 the two common-mode points
+.param full=1 cmpoints=1
 .csparam tch={tch} tset={tset} tsig={tsig} twin={twin} tzero={tzero} tstep={tstep} full={full}
+.csparam cmpoints={cmpoints}
 
 .include benches/powerup.inc
 Xdut inp inn outp outn clk vdd 0 0 0 0 imon vdd vss ccia
@@ -105,6 +106,10 @@ if signal > 0
   echo "spike_mv = $&spike_mv"
   let fs_gain_db = 20 * log10((vo_pos - vo_neg) / 20m)
   echo "fs_gain_db = $&fs_gain_db"
+end
+
+if cmpoints = 0
+  quit 0
 end
 
 * common mode 0.5 V down and up, each from its own power-up, no signal

@@ -32,16 +32,15 @@ def settle(w, period, t0, n_final, tol, lo_db, hi_db):
     return measure.settle_time(tm, vout, t90, final, tol)
 
 
-def release(w, period, t0, bound):
-    """Virtual-node differential in the first whole chop period after hold falls, and the time from
-    the fall until every period mean stays within bound."""
+def release(w, period, t0):
+    """Release time, and the chop-period means of the virtual-node differential that follow it."""
     t = w["time"]
     t_fall = measure.last_fall(t, w["hold"], 0.5 * w["vdd"][-1])
     centres, means = measure.period_means(t, w["vgd"], period, t0)
     after = centres - period / 2 >= t_fall
     if not after.any():
         raise ValueError(f"no whole chop period after the release at {t_fall * 1e6:.1f} us")
-    return abs(means[after][0]), measure.settle_below(centres, means, t_fall, bound)
+    return t_fall, centres[after], means[after]
 
 
 def main(argv=None):
@@ -61,8 +60,10 @@ def main(argv=None):
         try:
             w = waves.read_wrdata(waves.signoff_path(f"startup_{name}.txt"), COLUMNS, x="time")
             imon[name] = imon_end(w, args.period, args.t0)
+            t_fall, centres, means = release(w, args.period, args.t0)
+            vg[name] = abs(means[0])
             try:
-                vg[name], vg_settle[name] = release(w, args.period, args.t0, args.vg_bound)
+                vg_settle[name] = measure.settle_below(centres, means, t_fall, args.vg_bound)
             except measure.NeverSettles as err:
                 unsettled.append(f"{name} ramp, virtual nodes: {err}")
             settle_s[name] = settle(w, args.period, args.t0, args.final_periods,
@@ -76,8 +77,9 @@ def main(argv=None):
         print(f"iref_min_ua = {measure.worst_min(imon)[1] * 1e6:.4f}")
     if len(settle_s) == len(args.ramps):
         print(f"settle_us = {measure.worst_max(settle_s)[1] * 1e6:.3f}")
-    if len(vg_settle) == len(args.ramps):
+    if len(vg) == len(args.ramps):
         print(f"release_vg_mv = {measure.worst_max(vg)[1] * 1e3:.4f}")
+    if len(vg_settle) == len(args.ramps):
         print(f"release_settle_us = {measure.worst_max(vg_settle)[1] * 1e6:.3f}")
     for name in args.ramps:
         if name in imon:

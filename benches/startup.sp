@@ -23,11 +23,12 @@ Cop outp 0 10p
 Con outn 0 10p
 
 .control
+* steps at most 20 ns: with 50 ns the ramp stopped at the PTAT core (timestep too small)
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(outp) v(outn) v(bp) v(bn) i(vimon) v(xdut.hold) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 
-tran 50n 700u uic
+tran 20n 700u uic
 let vout = v(outp) - v(outn)
 let vin = v(bp) - v(bn)
 let vdd = v(vdd)
@@ -38,7 +39,7 @@ wrdata startup_fast.txt vdd vout vin imon hold vgd
 
 alterparam tramp=1m
 reset
-tran 50n 1.6m uic
+tran 20n 1.6m uic
 let vout = v(outp) - v(outn)
 let vin = v(bp) - v(bn)
 let vdd = v(vdd)

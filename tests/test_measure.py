@@ -551,6 +551,7 @@ class PostStartup(unittest.TestCase):
             self.assertEqual(rc, 0, err)
             self.assertIn("virtual nodes: never settles", err)
             self.assertNotIn("release_settle_us", fig)
+            self.assertAlmostEqual(fig["release_vg_mv"], 20.0, delta=0.1)
             self.assertIn("settle_us", fig)
 
     def test_hold_never_falls(self):
