@@ -14,12 +14,15 @@ from ccia import trim  # noqa: E402
 
 IMON_PIN_V = 1.0
 FIGURE = re.compile(r"^imon_a = (\S+)\s*$", re.M)
+EARLY = re.compile(r"^imon_early = (\S+)\s*$", re.M)
+# largest change of IMON between the two windows, relative
+SETTLED = 1e-3
 
 DECK = """\
 trim code {code}
 .include {header}
 .include {netlist}
-vdd vdd 0 {{vdd}}
+vdd vdd 0 pwl(0 0 20u {{vdd}})
 vss vss 0 0
 * trim pins: static levels
 {bits}
@@ -33,10 +36,12 @@ xl3 isrc1 isrc1 vss vss sg13_hv_nmos w=2u l=4u
 xl4 isrc2 isrc2 vss vss sg13_hv_nmos w=2u l=4u
 xl5 isrc3 isrc3 vss vss sg13_hv_nmos w=2u l=4u
 .control
-* a true DC operating point: the reference alone converges with more Newton iterations
-option itl1=500
-op
-let imon_a = i(vmon)
+* a power-up, not an operating point: at some dies Newton, gmin and source stepping and the
+* transient operating point all stop at the PTAT core's gate, where a supply ramp starts it
+tran 50n 600u uic
+meas tran imon_early avg i(vmon) from=500u to=550u
+meas tran imon_a avg i(vmon) from=550u to=600u
+echo "imon_early = $&imon_early"
 echo "imon_a = $&imon_a"
 .endc
 .end
@@ -55,11 +60,11 @@ def env(name):
 
 
 def bits(code):
-    return "\n".join(f"vt{b} trim{b} 0 {'{vdd}' if code >> b & 1 else '0'}" for b in range(4, -1, -1))
+    return "\n".join(f"vt{b} trim{b} {'vdd' if code >> b & 1 else '0'} 0" for b in range(4, -1, -1))
 
 
 def imon_at(code, folder, header, netlist):
-    """IMON in A at one code, from an operating point."""
+    """IMON in A at one code, at the end of a supply ramp."""
     deck = folder / f"trim_code{code:02d}.sp"
     deck.write_text(DECK.format(code=code, header=header, netlist=netlist, bits=bits(code),
                                 pin_v=IMON_PIN_V))
@@ -72,18 +77,17 @@ def imon_at(code, folder, header, netlist):
     errors = [line for line in p.stderr.splitlines() if line.lower().startswith("error")]
     if errors:
         raise BenchError(f"ngspice at code {code}: {errors[0]} (see {log})")
-    if "Transient op" in p.stdout + p.stderr:
-        raise BenchError(f"no DC operating point at code {code}, ngspice fell back to a transient one "
-                         f"(see {log})")
-    found = FIGURE.findall(p.stdout)
-    if len(found) != 1:
+    found, early = FIGURE.findall(p.stdout), EARLY.findall(p.stdout)
+    if len(found) != 1 or len(early) != 1:
         raise BenchError(f"no imon at code {code} in {log}")
     try:
-        imon = float(found[0])
+        imon, imon_early = float(found[0]), float(early[0])
     except ValueError:
         raise BenchError(f"imon at code {code} reads {found[0]!r} in {log}") from None
-    if not math.isfinite(imon):
+    if not (math.isfinite(imon) and math.isfinite(imon_early)):
         raise BenchError(f"imon at code {code} is {imon} in {log}")
+    if abs(imon - imon_early) > SETTLED * abs(imon):
+        raise BenchError(f"imon at code {code} still moves: {imon_early:.6g} then {imon:.6g} A (see {log})")
     print(f"trim: code {code}: imon {imon * 1e6:.4f} uA", file=sys.stderr)
     return imon
 

@@ -149,3 +149,16 @@ shows no clock coupling to vgp or vgn above 0.001 fF, and hold couples 0.83 and 
 Cause: in ngspice's control language `let moving = a > b` writes the value of `let moving = a` to a
 file named b, so the dc bench's first drift check stopped a settled run.
 Fix: the comparisons sit in the `if` line itself, with `gt`.
+
+## Two power-ups and one trim point stopped at the PTAT core
+Cause: in the clean-clone CI run of 49dec5d, three of some 150 mismatch runs ended with "timestep
+too small" at the PTAT core's gate (pgp in iref): the transient operating point of the dc bench's
++0.5 V common-mode point at ss_cold sample 7, that of the mid-rail point at ss, -55 C and 3.6 V
+sample 9, and the trim bench's DC operating point at code 24 at ss_cold sample 6, after Newton, gmin
+stepping, source stepping and the transient fallback had all failed. The same dc deck powered up with
+50 ns or 200 ns steps in place of 100 ns, and a 20 us supply ramp started the trim point's reference
+to 12.1 uA, so nothing shows that these dies fail to start.
+Fix: the trim bench now reads IMON after a supply ramp, over two windows that must agree within
+0.1 %, in place of a DC operating point. The dc bench keeps its 100 ns power-up steps, because no
+other step was tried on every die; the two voided runs stand in signoff/pending under offset, cmrr
+and offset_ss_36.
