@@ -1,60 +1,299 @@
-Design review of the plan: second round
-=======================================
+Design review
+=============
 
-Four cases found by reading the plan and the specification. Each was checked with the shortest
-simulation that shows it, on the schematic at the typical corner unless stated; the table gives
-the failing case, its severity, the fix or the reason for none, and the run that covers it.
+The review table of ccia. R1-R16 were found by reading the plan before any circuit existed, S1-S4
+by a second reading of the plan and the specification, R17-R22 and R28-R29 in the first transistor
+cut, R23-R27 by reading the layout and model plan, and L1 in the first extraction of the drawn core.
+Each row gives the failing case, its severity, the fix or the reason for none, the test or run that
+covers it, and its state today.
+
+"CI run" is the clean-clone run of ``.ci/run`` named in the README (commit c3adae7, 2026-12-25), on the extracted core
+with the other blocks as schematics. "Study" is a run made once outside CI with ``signoff sim`` on
+the schematic (2026-12-25); its deck or cell copy was a scratch copy and is not kept, so the row
+says what was changed and what it read.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 8 40 30
+   :widths: 6 24 8 26 20 16
 
-   * - Failing case
+   * - Finding
+     - Failing case
      - Severity
-     - Fix
-     - Covered by
-   * - The chop duty is the user's clock duty, and ota1's offset demodulates to Vos (2D - 1).
-       One mismatch die (ota1 offset about 0.4 mV) moved from 5.0 uV to 9.2 uV and 0.8 uV
-       input-referred at a duty of 49.5 % and 50.5 % (a scratch run by hand, outside CI and not
-       kept: ideal-source reference in place of iref, transistor clkgen).
-       With 3 mV of ota1 offset at 3 sigma, a 45/55 clock gives 300 uV.
+     - Fix or reason for none
+     - Test or run
+     - State
+   * - R1
+     - Loops with no break point: CMFB1, CMFB2 and the reference's regulation closed inside one
+       leaf, so their margins could not be probed.
      - serious
-     - CLK duty is specified at the pin as 50 +- 0.1 % (a divide-by-two of a faster system clock
-       gives it). The term Vos (2D - 1) is in the offset budget: 3 mV x 0.2 % = 6 uV at the duty
-       limits. clkgen's own rise/fall path skew is below 0.6 ns, 0.006 % of the period, and adds
-       under 0.5 uV.
-     - rows offset_duty_lo and offset_duty_hi (duty bench, 49.9 % and 50.1 %, six dies at tt).
-       The whole run shows the case is worse than this estimate: six dies read -26.5 .. +54.1 uV
-       at 49.9 % and -41.6 .. +23.1 uV at 50.1 %, so both rows are not met and stand in
-       signoff/pending; the mechanism beyond Vos (2D - 1) is not yet separated.
-   * - Mismatch can use up the reference's trim range. The first cut of iref showed an IMON
-       spread of 7.9 % (1 sigma, 20 dies at tt), almost all from the replica pair's offset,
-       against a range of -34 % .. +36 %, and only +30 % upward at ss: about 2.7 sigma.
+     - Each loop crosses its cell's boundary at a port pair (cmfb1_o/i, cmfb2_o/i, reg_o/i) joined
+       in ccia.spice; the stab bench builds the amplifier from the leaves with a probe in each
+       pair.
+     - Rows pm_loop, pm_cmfb1, pm_cmfb2, pm_ref (CI run). Study: 5 pF and 20 pF from cmfb1_o to vdd
+       in an ota1 copy, stab bench at tt.
+     - Margins: pm_loop 94.98-95.48 deg, pm_cmfb1 126.27-126.66, pm_cmfb2 139.63-141.5, pm_ref
+       66.15-70.04 over tt, ss_cold and ff_hot (CI run). Study: pm_loop and pm_ref do not move;
+       pm_cmfb1 falls 6.5 and 24.4 deg and pm_cmfb2 falls with it (3.3 and 14.3 deg), because
+       ota2's drivers take o1's common mode, so CMFB2's loop contains CMFB1. Every margin stays
+       above 100 deg; a change to either loop reruns both rows.
+   * - R2
+     - The drawn core had no configuration in which DRC, LVS and extraction could judge it.
      - serious
-     - Replica pair doubled to w = 42u l = 1u ng = 6 at the same current density as the input
-       pair, comparison mirror and PTAT pair enlarged: 5.25 % (1 sigma, 20 dies at tt), so the
-       range covers 3.6 sigma on its short side at ss, 4.3 sigma at ff and 5.0 sigma at tt
-       (scratch block runs of iref by hand, outside CI and not kept). The trim law R2(code) = R_lsb (144 + code) is unchanged.
-     - row iref_trim_mismatch (trim bench, 12 dies at each process corner, 27 C)
-   * - The cascodes' mismatch reaches the virtual nodes through the input pair's Cgd as well as
-       through the fold-node conductance. With one NMOS cascode gate moved 5 mV the offset moved
-       by 23.9 uV (14.5 uV expected from g_fold / gm1 and 7.3 uV from Cgd / Cin with the pair's
-       14 fF overlap).
+     - signoff/core.toml (kind analog) includes the locked core.limits.toml and lists core with its
+       layout.
+     - signoff run signoff/core.toml (CI run).
+     - Fixed: zero DRC errors, LVS match (265 devices, 25 ports), extraction, and noise_core
+       19.93-25.56 nV/rtHz; its last line SIGNOFF PASS in the CI run.
+   * - R3
+     - The layout fault could not trip LU.b: the input pair is PMOS, so removing its ties moves no
+       N+.
      - serious
-     - Cgd neutralised by a half-width copy of each pair device, held off, whose drain and
-       source sit on the opposite fold node; cascodes enlarged to 32u x 10u. The same 5 mV
-       step now moves the offset by 19 uV, and the cascodes' 3-sigma mismatch of 1.7 mV gives
-       about 6 uV. The term dVth_c (g_fold / gm1 + Cgd / Cin) replaces the cascode line of the
-       offset budget.
-     - offset rows under mismatch at tt, ss_cold and ff_hot; the 5 mV study is a scratch run
-       outside CI. The offset row is not met at ss_cold (3 sigma 83.4 uV over 12 dies in the whole
-       run); its cause is not yet separated, and the row stands in
-       signoff/pending.
-   * - The closed-loop bandwidth may move 4:1 over temperature without failing any row, although
-       constant inversion should hold it within about 1.35:1.
+     - The planted layout fault removes the ties beside the NMOS sinks and cascodes.
+     - Fault core_no_ties against rule_lub; tests/test_rules.py (ties at 19 and 21 um, both
+       orders).
+     - Fixed: rule_lub reads 9 um on the drawn core and 70 um with the fault, which the faults
+       check catches (CI run).
+   * - R4
+     - The ripple comparison had no cause at the nominal corners.
+     - serious
+     - A known square-wave current locked to CLK drives model and transistors alike.
+     - Row model_ripple.
+     - Open: the model and its bench are the next step (signoff/pending).
+   * - R5
+     - The ic bench opened CMFB1, so Gm read wrong at one end of the temperature range.
+     - serious
+     - CMFB1 stays closed; a 0 V source between o1p and o1n takes the differential current; Gm over
+       v(vgp, vgn) on labelled nets.
+     - Row ic_drift (CI run). Study: a copy of the ic bench printing the pair's own gm and ids at
+       tt, ss_cold and ff_hot, -55 C and 125 C, and with o1's common mode moved 50 mV.
+     - Met: the bench reads 1.25-1.53 % below the devices' own gm at all six points (2 % allowed);
+       a 50 mV move changes it by under 0.001 %. ic_drift 2.30-5.05 % at -55 C and 125 C (CI run).
+   * - R6
+     - Logic without a planted fault.
+     - serious
+     - Fault demod_bbm: the demodulator's phases made break-before-make.
+     - Row fold_glitch and its fault (CI run).
+     - Fixed: fold_glitch 55.6-87.5 mV as built, 314.5-653.0 mV with the fault, caught (CI run).
+   * - R7
+     - The start-up bench passed a dead macro.
+     - serious
+     - Settling is judged against a final value that must lie within 40 +- 0.5 dB of the input;
+       IMON at the end; start-up released on the regulator's output.
+     - Rows startup_iref, startup_time, wake_iref (CI run). Study: 24 output and bias nodes held at
+       vdd, at 0, or split until 10 us, 1 us ramp, at ss_cold, ff_hot and ff at 125 C and 3.0 V.
+     - Met: all nine study cases settle in 94-314 us with IMON as in an ordinary start and the
+       final mean at 39.94-39.96 dB. With every node low the hold is skipped (0.6 us), because the
+       timer's PTAT source shares pgp; the output still settles. Rows: startup_iref at least 6.32
+       uA, startup_time at most 284.1 us, wake_iref at least 6.32 uA, and the start-up fault caught
+       on wake_iref (CI run).
+   * - R8
+     - A common-mode step landed on the input pair and the CMRR figure was not DC.
+     - serious
+     - CMRR from two settled points, each from its own power-up; gate common mode and tail VSD
+       printed.
+     - Row cmrr (CI run). Study: die 11 at tt, the two-point figure against a +1 V step held 10 ms
+       with chopping.
+     - Met: 110.24 dB two-point against 109.73 dB after the long step, 0.52 dB apart (2 dB
+       allowed). cmrr at least 126.2 dB on 35 of 36 dies; one run is void (R28 row,
+       signoff/pending). The locked row's text says the two common modes lie 0.5 V apart; the bench
+       puts them 1.0 V apart and divides by 1.0 V. Open: a 1 V downward step (beyond the 0.5 V the
+       pins promise) leaves the virtual nodes near 0.12 V for about 0.1 s, and die 11 carries 0.44
+       mV at the input meanwhile (signoff/pending, cm_step_down_1v); a 0.5 V downward step costs
+       under 0.2 uV.
+   * - R9
+     - Offset and CMRR under mismatch were judged at tt only.
+     - serious
+     - The lock lists tt, ss_cold and ff_hot for offset, cmrr and offset_stretch, 12 dies each.
+     - Rows offset, cmrr, offset_stretch (CI run).
+     - Fixed: figures per corner in the report of the CI run.
+   * - R10
+     - pm_loop could read the first, rising 0 dB crossing of the band-pass loop.
+     - serious
+     - Margin at the last falling crossing; crossover and gain margin printed; no falling crossing
+       fails; known-answer tests.
+     - tests/test_measure.py; row pm_loop. Study: Cc doubled to 40 pF a side, stab bench at tt.
+     - Met: the crossover falls from 11.47 to 5.86 kHz (x 0.511, as gm1/(2 pi Cc) predicts) and
+       pm_loop rises from 95.64 to 95.94 deg.
+   * - R11
+     - The offset split left out the cascodes.
+     - serious
+     - Cascodes 32u x 10u; the pair's Cgd neutralised by half-width copies held off.
+     - Offset rows under mismatch at three corners (CI run).
+     - Fixed: offset absolute mean plus 3 sigma 5.09 uV at tt, 4.63 at ss_cold, 5.85 at ff_hot over 12 dies
+       each (35 of the 36 runs complete).
+   * - R12
+     - The noise split did not close at 125 C.
+     - serious
+     - Input gates about 200 Ohm, bias network a weak-inversion PMOS of about 250 MOhm, small
+       feedback chopper.
+     - Row noise (CI run). Study: per-device shares from .noise at tt, ss_cold, ff_hot and ff at
+       125 C and 3.0 V.
+     - Met: 25.35 nV/rtHz at ff, 125 C, 3.0 V. Shares: pair 47 %, NMOS sinks 28-31 %, ota2 10-14 %,
+       bridge 6-7 %, input chopper up to 1.8 %, bias network up to 0.9 %. noise 19.93-25.56 nV/rtHz
+       (CI run).
+   * - R13
+     - CI time, and the gain fit over part of a 100 Hz period.
+     - serious
+     - Sine fit over 3 ms of chop-period means; make gain-full for the whole period.
+     - tests/test_measure.py; study: make gain-full at tt against the gain bench.
+     - Met: 39.95132 dB over the whole period against 39.95128 dB over the CI's 3 ms (0.4-3.4 ms
+       record of that day), 0.00004 dB apart. CI time: see R20.
+   * - R14
+     - The schedule overloaded one step.
+     - serious
+     - Steps split; every part not built stands in signoff/pending.
+     - signoff/pending at each landing.
+     - Held: the pending list names the model and the datasheet.
+   * - R15
+     - The reference's regulation loop had no crossover.
+     - serious
+     - An error amplifier with one dominant pole drives the replica's tail.
+     - Rows pm_ref, pm_ref_code0, pm_ref_code31; margin tests.
+     - Met: 66.15-70.04 deg at code 16, 62.96-67.09 at code 0, 68.59-72.04 at code 31 (CI run).
+   * - R16
+     - The bias element loads the virtual nodes and a long poly resistor is a noisy line.
+     - serious
+     - A 0.4u/20u PMOS per side, no poly resistor; rnoise bench checks that the kit's rppd makes
+       its noise.
+     - Row rppd_noise. Study: AC probe of each virtual node's capacitance besides Cin and Cfb, at
+       the three corners.
+     - Met on the schematic: Cp at most 0.328 pF (1.35 pF allowed), (Cin+Cfb+Cp)/Cin at most 1.047;
+       the bias element adds under 2 fF and its noise stays under 2.4 nV/rtHz. The extracted core
+       adds about 0.34 pF of wiring to each virtual node, 0.16 pF of it to vss shields.
+   * - S1
+     - The chop duty is the user's clock duty, and ota1's offset demodulates to Vos (2D - 1).
+     - serious
+     - CLK duty is specified at the pin as 50 +- 0.1 %; the term is in the offset budget.
+     - Rows offset_duty_lo and offset_duty_hi (CI run).
+     - Met: -1.24 .. +2.90 uV at 49.9 % and -4.46 .. +4.86 uV at 50.1 % over six dies at tt (CI
+       run); the 30-50 uV of the first cut was the power-up tail (R29).
+   * - S2
+     - Mismatch could use up the reference's trim range.
+     - serious
+     - Replica pair, comparison mirror and PTAT pair enlarged.
+     - Row iref_trim_mismatch (CI run).
+     - Met: -1.39 .. +1.09 % over 12 dies at each process corner (CI run).
+   * - S3
+     - The cascodes' mismatch reaches the virtual nodes through the pair's Cgd too.
+     - serious
+     - Cgd neutralised by half-width copies of the pair devices, held off; cascodes 32u x 10u.
+     - Offset rows (CI run).
+     - Fixed; see R11.
+   * - S4
+     - The closed-loop bandwidth could move 4:1 over temperature without failing any row.
      - moderate
-     - A project row holds the main loop's crossover (choppers held) at -55 C and 125 C within
-       25 % of its 27 C value at the same process corner; the stab bench reruns the main loop at
-       27 C in the same deck.
-     - row bw_drift (stab bench). `signoff sim` of the stab bench on the schematic: -6.7 % to
-       +2.4 % at -55 C and 125 C against 27 C at tt, ss_cold and ff_hot.
+     - Project row holding the main loop's crossover at -55 C and 125 C within 25 % of its 27 C
+       value.
+     - Row bw_drift (CI run).
+     - Met: -6.75 .. +2.25 % (CI run).
+   * - R17
+     - The cold corner multiplied the offset: 3 sigma 83.4 uV at ss_cold against 25 uV.
+     - serious
+     - Mechanism separated (R28, R29): a settling tail of the benches' power-up, not mismatch;
+       power-up clamps and settled windows.
+     - Rows offset at three corners and offset_ss_36 (CI run).
+     - Fixed: the 12 dies at ss_cold read -2.41 .. +2.31 uV (absolute mean plus 3 sigma 4.63 uV), and 4.22 uV
+       at ss, -55 C and 3.6 V over 11 dies; one run of each row stopped in its power-up at the PTAT
+       core and is void, so offset, cmrr and offset_ss_36 stand in signoff/pending with these
+       figures (CI run).
+   * - R18
+     - A spike drives ota1 out of its linear range at every chop edge.
+     - moderate
+     - No circuit change: the spike is printed beside the figures it could spoil, which are
+       measured with it. Its own share of offset and gain error was not separated from the rest.
+     - dc bench prints spike_mv (+10 mV in) and spike0_mv (zero input) at each corner (CI run).
+     - Printed: spike_mv 89.8 mV at tt, 105.5 at ss_cold, 75.8 at ff_hot with +10 mV in (extracted
+       core; 162 mV on the schematic at tt), spike0_mv 1.4-4.0 mV at zero input over the mismatch
+       dies; the offsets of the completed runs and the full-scale gain (39.95-39.96 dB) lie inside their limits with it (CI run).
+   * - R19
+     - iref held two 85 um x 85 um cap_cmim, above the kit's largest MIM device.
+     - serious
+     - XCX and XCT are two 60.1 um x 60.1 um units each.
+     - tests/test_cells.py holds every cap_cmim of cells/ to 5625 um2 (MIM.g), with a known answer
+       and a garbled case.
+     - Fixed; iref itself is not drawn.
+   * - R20
+     - CI time: 46 min on 8 cores against a 30 min aim.
+     - moderate
+     - Mismatch runs take only the zero-input points; plateaus follow the measured settling;
+       chopping steps at most 50 ns; the start-up fault sits on the wake bench (seconds).
+     - doc/ci-time.md from the CI run.
+     - Below the limit, above the aim: the whole CI took 47 min 5 s on 8 cores with the extracted
+       core (doc/ci-time.md, CI run).
+   * - R21
+     - The README's table came from a run whose last line was SIGNOFF FAIL.
+     - minor
+     - Tables come from one whole run whose last line is OPEN or PASS, named.
+     - The CI run.
+     - Fixed: the README names its run.
+   * - R22
+     - The review table was split over two files.
+     - minor
+     - This table.
+     - Reading it.
+     - Fixed.
+   * - R23
+     - The capacitor array at MIM spacing shorts its plates.
+     - serious
+     - The pitch (11.0 um) follows the Metal5 and TopMetal1 spacing of the plates.
+     - DRC and LVS of core; rule_wide_space (CI run).
+     - DRC clean, LVS match, rule_wide_space margin 0.16 um (CI run).
+   * - R24
+     - The pair and its neutralisers cannot share a well as netlisted.
+     - serious
+     - The neutralisers' bulk moves to the tail; they share the pair's NWell and stay off.
+     - LVS of core; row fold_glitch (CI run).
+     - LVS match; fold_glitch 55.6-87.5 mV (CI run).
+   * - R25
+     - A probe inside ota1 is lost on the extracted core.
+     - serious
+     - The tail is a port of ota1 and a labelled net of core; no bench probes a path inside ota1.
+     - dc bench on the extracted core at every corner (CI run).
+     - Fixed: every dc run reads v(xdut.xcore.tail) on the extracted core (tail VSD 1.11 V at
+       ss_cold, 1.49 V at tt, 1.86 V at ff_hot at the low common mode, CI run).
+   * - R26
+     - Fault 2 vanishes once core is extracted.
+     - serious
+     - Its patch changes layout/core.py as well, and its build key redraws the GDS; fault 3 the
+       same.
+     - Faults check (CI run).
+     - Fixed: the faults check builds the faulted layout and catches it at 33.93 dB (CI run).
+   * - R27
+     - CI time with the extracted core.
+     - moderate
+     - One extracted dc run and one start-up run timed before setting the budget; start-up fault on
+       the wake bench.
+     - doc/ci-time.md.
+     - Measured: the extracted dc run at tt took 13.4 min with 20 ns steps and a start-up fast ramp
+       7.7-9.4 min; with the cuts the whole CI took 47 min 5 s, and the faults check 332 s (doc/ci-
+       time.md).
+   * - R28
+     - The cold offset is a settling tail of the power-up.
+     - serious
+     - A figure is taken once settled and the bench shows it: each point settles 140 us, then two
+       windows; the run fails if they differ by more than 1 uV at the input.
+     - Rows offset, offset_ss_36 (CI run).
+     - Fixed: every dc and duty run prints its drift between windows, and every run that completed
+       stayed within 1 uV at the input (a run that does not fails); the worst case found is kept as
+       the project row offset_ss_36 (CI run).
+   * - R29
+     - Power-up leaves charge on the virtual nodes.
+     - serious
+     - While hold is high, core shorts o1p to o1n and outp to outn, so release leaves no charge on
+       Cfb.
+     - Row release_vg (dc bench, tt at -55 C and 125 C); rows offset_duty_lo and offset_duty_hi;
+       the start-up bench prints release_vg_mv with the clock running.
+     - Fixed for a power-up without signal: release_vg reads 0.030-0.033 mV at -55 C and 125 C (CI
+       run). Open with a signal present: the start-up bench (clock running, 10 mV in) leaves the
+       chopped input on the virtual nodes, 8.0 mV at tt, draining with about 3.6 ms
+       (signoff/pending, release_with_signal).
+   * - L1
+     - The drawn core read -12.7 uV of offset at tt with no mismatch.
+     - serious
+     - The demodulator clock d1 coupled 0.08 fF to vgn alone; the virtual nodes' trunks are placed
+       last, 3 um clear of every clock and hold track, and the two virtual-node tracks of a channel
+       span the same length.
+     - Scratch runs of the dc bench's zero-input point on copies of the extracted netlist with each
+       group of clock couplings made equal; offset rows (CI run).
+     - Fixed: the extraction shows no clock coupling to vgp or vgn above 0.001 fF; the offsets of
+       R17 are measured on this layout.

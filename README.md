@@ -25,48 +25,58 @@ is Cin/Cfb down to DC.
 
 ## Results
 
-Every figure below comes from one run: the clean-clone run of `.ci/run` at commit 935e09d on
-2026-12-25 with an empty HOME (`signoff run` on signoff/ccia.toml and on signoff/core.toml, whole), on the schematic
-netlists (transistors, no layout, no extraction, no model). "Worst" is the worst figure over the
-corners tt, ss_cold and ff_hot, the listed temperatures and the mismatch dies of the row; a 3sigma
-entry is about the mean of 12 dies. The last line of both configurations was SIGNOFF OPEN: the
-faults check caught all three planted faults, and every row not met stands in signoff/pending
-with its reason. Nothing here is signed off. Rows after "project rows" are the project's own;
-noise_core is core's own row, run on the schematic until core is drawn.
+Every figure below comes from one run: the clean-clone run of `.ci/run` at commit c3adae7 on
+2026-12-25 with an empty HOME (`signoff run`, whole, on signoff/ccia.toml and signoff/core.toml),
+which took 47 min 5 s on 8 cores. core is simulated from the netlist extracted from its drawn
+layout (capacitance only); iref, clkgen and ota2 are schematics, which is what signoff's words "on
+the schematic" refer to in its own table. No figure comes from a model. "Worst" is the worst figure
+over the corners tt, ss_cold and ff_hot, the listed conditions and the mismatch dies of the row; a
+3 sigma entry is the absolute mean plus three standard deviations over the dies.
+
+ccia's last line was SIGNOFF OPEN: every row that failed stands in signoff/pending, and the faults
+check caught all four planted faults (function_tt 33.93 dB with Cfb doubled, fold_glitch 653 mV
+with break-before-make demodulator phases, wake_iref 0 uA with the start-up injectors off, rule_lub
+70 um with the ties beside the NMOS sinks and cascodes left out). core's last line was SIGNOFF
+PASS: zero DRC errors, an LVS match, extraction and its noise row. Nothing of ccia is signed off.
+Three rows read "not measured" because one run of each stopped in its power-up at the reference's
+PTAT core (doc/failures.md); the figures of their other runs are given beside them.
 
 | row | limit | worst | where | least .. greatest | state |
 |---|---|---|---|---|---|
-| offset | at least -25, at most 25 uV | 83.401 | ss_cold, 3sigma of 12 samples | -78.79 .. 83.401 | missed on the schematic |
-| gain | at least 39.5, at most 40.5 dB | 39.947 | ss_cold | 39.947 .. 39.951 | met on the schematic |
-| noise | at most 40 nV/rtHz | 25.108 | ff_hot | 19.632 .. 25.108 | met on the schematic |
-| iref_trim | at least -5, at most 5 % | -0.7102 | ff_hot temp=27 | -0.7102 .. 0.586 | met on the schematic |
-| ic_drift | at most 15 % | 5.0471 | ff_hot temp=125 | 2.3035 .. 5.0471 | met on the schematic |
-| cmrr | at least 90 dB | 95.832 | ss_cold sample 11 | 95.832 .. 145.7 | met on the schematic |
-| supply | at most 300 uA | 103.5 | tt | 103.5 .. 103.5 | met on the schematic |
-| offset_stretch | at least -5, at most 5 uV | 83.401 | ss_cold, 3sigma of 12 samples | -78.79 .. 83.401 | missed on the schematic (stretch) |
-| ic_drift_stretch | at most 8 % | 5.0471 | ff_hot temp=125 | 2.3035 .. 5.0471 | met on the schematic (stretch) |
-| function_tt | at least 39.5, at most 40.5 dB | 39.949 | tt | 39.949 .. 39.949 | met on the schematic |
-| function | at least 39.5, at most 40.5 dB | 39.937 | ss_cold | 39.937 .. 39.952 | met on the schematic |
-| pm_loop | at least 45 deg | 95.143 | ff_hot | 95.143 .. 95.628 | met on the schematic |
-| pm_cmfb1 | at least 45 deg | 126.35 | ss_cold | 126.35 .. 126.76 | met on the schematic |
-| pm_cmfb2 | at least 45 deg | 139.67 | ff_hot | 139.67 .. 141.54 | met on the schematic |
-| pm_ref | at least 45 deg | 66.137 | ff_hot | 66.137 .. 70.034 | met on the schematic |
-| startup_iref | at least 5 uA | 6.3241 | ss_cold | 6.3241 .. 15.128 | met on the schematic |
-| startup_time | at most 500 us | 284.1 | ss_cold | 214.1 .. 284.1 | met on the schematic |
+| offset | at least -25, at most 25 uV | 5.85 uV (3 sigma about the mean) | ff_hot | -3.18 .. 3.39 uV (36 mid-rail points) | not measured: one run void (pending) |
+| gain | at least 39.5, at most 40.5 dB | 39.952 dB | ss_cold | 39.952 .. 39.959 | met |
+| noise | at most 40 nV/rtHz | 25.556 nV/rtHz | ff_hot | 19.931 .. 25.556 | met |
+| iref_trim | at least -5, at most 5 % | -0.7102 % | ff_hot temp=27 | -0.7102 .. 0.586 | met |
+| ic_drift | at most 15 % | 5.0482 % | ff_hot temp=125 | 2.3032 .. 5.0482 | met |
+| cmrr | at least 90 dB | 126.2 dB | ff_hot | 126.2 .. 162.2 dB (35 of 36 runs) | not measured: one run void (pending) |
+| supply | at most 300 uA | 103.5 uA | tt | 103.5 .. 103.5 | met |
+| offset_stretch | at least -5, at most 5 uV | 5.85 uV (3 sigma about the mean) | ff_hot | -3.18 .. 3.39 uV (36 mid-rail points) | not measured: one run void (stretch) |
+| ic_drift_stretch | at most 8 % | 5.0482 % | ff_hot temp=125 | 2.3032 .. 5.0482 | met (stretch) |
+| function_tt | at least 39.5, at most 40.5 dB | 39.957 dB | tt | 39.957 .. 39.957 | met |
+| function | at least 39.5, at most 40.5 dB | 39.953 dB | ss_cold | 39.953 .. 39.959 | met |
+| pm_loop | at least 45 deg | 94.979 deg | ff_hot | 94.979 .. 95.475 | met |
+| pm_cmfb1 | at least 45 deg | 126.27 deg | ss_cold | 126.27 .. 126.66 | met |
+| pm_cmfb2 | at least 45 deg | 139.63 deg | ff_hot | 139.63 .. 141.5 | met |
+| pm_ref | at least 45 deg | 66.148 deg | ff_hot | 66.148 .. 70.041 | met |
+| startup_iref | at least 5 uA | 6.3241 uA | ss_cold | 6.3241 .. 15.128 | met |
+| startup_time | at most 500 us | 284.1 us | ss_cold | 224.1 .. 284.1 | met |
 | model_ripple | at least -20, at most 20 % | - | - | - | not built (pending) |
-| rule_lub | at most 20 um | - | - | - | not built (pending) |
-| rule_wide_space | at least 0 um | - | - | - | not built (pending) |
+| rule_lub | at most 20 um | 9 um | tt | 9 .. 9 | met |
+| rule_wide_space | at least 0 um | 0.16 um | tt | 0.16 .. 0.16 | met |
 | **project rows** | | | | | |
-| offset_duty_lo | at least -25, at most 25 uV | 54.065 | tt sample 1 | -26.461 .. 54.065 | missed on the schematic |
-| offset_duty_hi | at least -25, at most 25 uV | -41.601 | tt sample 1 | -41.601 .. 23.122 | missed on the schematic |
-| iref_trim_mismatch | at least -5, at most 5 % | -1.349 | tt temp=27 sample 9 | -1.349 .. 1.15 | met on the schematic |
-| bw_drift | at least -25, at most 25 % | -6.759 | ss_cold temp=-55 | -6.759 .. 2.237 | met on the schematic |
-| pm_ref_code0 | at least 45 deg | 62.944 | ff_hot code4=0 | 62.944 .. 67.077 | met on the schematic |
-| pm_ref_code31 | at least 45 deg | 68.578 | ff_hot code0=1 code1=1 code2=1 code3=1 code4=1 | 68.578 .. 72.037 | met on the schematic |
-| fold_glitch | at most 150 mV | 95.474 | ff_hot | 60.129 .. 95.474 | met on the schematic |
-| rppd_noise | at least -2, at most 2 % | 0.94608 | ss_cold | 0.43897 .. 0.94608 | met |
+| offset_duty_lo | at least -25, at most 25 uV | 2.903 uV | tt sample 5 | -1.2421 .. 2.903 | met |
+| offset_duty_hi | at least -25, at most 25 uV | 4.8576 uV | tt sample 3 | -4.4598 .. 4.8576 | met |
+| offset_ss_36 | at least -25, at most 25 uV | 4.22 uV (3 sigma about the mean) | ss_cold vdd=3.6 | -2.24 .. 2.28 uV (11 of 12 runs) | not measured: one run void (pending) |
+| release_vg | at least -1, at most 1 mV | 0.032718 mV | tt cmpoints=0 full=0 temp=125 | 0.029787 .. 0.032718 | met |
+| iref_trim_mismatch | at least -5, at most 5 % | -1.3899 % | ss_cold temp=27 sample 3 | -1.3899 .. 1.085 | met |
+| bw_drift | at least -25, at most 25 % | -6.751 % | ss_cold temp=-55 | -6.751 .. 2.246 | met |
+| pm_ref_code0 | at least 45 deg | 62.957 deg | ff_hot code4=0 | 62.957 .. 67.086 | met |
+| pm_ref_code31 | at least 45 deg | 68.588 deg | ff_hot code0=1 code1=1 code2=1 code3=1 code4=1 | 68.588 .. 72.043 | met |
+| fold_glitch | at most 150 mV | 87.531 mV | ff_hot | 55.611 .. 87.531 | met |
+| wake_iref | at least 5 uA | 6.3227 uA | ss_cold | 6.3227 .. 15.126 | met |
+| rppd_noise | at least -2, at most 2 % | 0.94608 % | ss_cold | 0.43897 .. 0.94608 | met |
 | **core** | | | | | |
-| noise_core | at most 40 nV/rtHz | 25.108 | ff_hot | 19.632 .. 25.108 | met on the schematic; pending until core is drawn and extracted |
+| noise_core | at most 40 nV/rtHz | 25.556 nV/rtHz | ff_hot | 19.931 .. 25.556 | met (extracted core) |
 
 ## Pins
 
@@ -80,8 +90,8 @@ noise_core is core's own row, run on the schematic until core is drawn.
 | IMON | copy of the reference current, sourced into the pin (tester holds 0.5 V to VDD - 1 V); tied to VSS in use |
 
 The duty of CLK is part of the offset budget: the demodulated mean of ota1's own offset is
-Vos (2D - 1), which the budget puts at about 6 uV at 3 sigma at the duty limits; the first
-cut reads up to 54 uV on six dies at tt (rows offset_duty_lo and offset_duty_hi, pending).
+Vos (2D - 1), about 6 uV at 3 sigma at the duty limits by the budget; rows offset_duty_lo and
+offset_duty_hi hold the whole amplifier to 25 uV at 49.9 % and 50.1 %.
 
 ## Blocks
 
@@ -97,36 +107,65 @@ whole macro at 103.5 uA against a budget of 150 uA and the specification's 300 u
 | coupling | Cin (100 units) and Cfb (1 unit) a side of one 8u x 8u cap_cmim, bias network, power-up switch | none static | Cin/Cfb = 100, unit about 97 fF |
 | ota1 | PMOS-input folded cascode with continuous-time CMFB1 (loop break cmfb1_o/cmfb1_i) and its bias | 50 uA (tail 20, loads 5, CMFB1 7.5, vcmi 2.5) | input pair at IC about 1 |
 | demod | demodulating chopper at ota1's fold and load nodes, both current-source sets chopped | none static | no fold or load node ever left open |
-| core | input and feedback choppers, coupling, ota1, demod: the block that is drawn | 50 uA (ota1) | |
+| core | input and feedback choppers, coupling, ota1, demod, and the power-up clamps that short o1p to o1n and outp to outn while hold is high: the block that is drawn (layout/core.py) | 50 uA (ota1) | no clock or hold track within 3 um of a virtual node's trunk |
 | ota2 | class-A output stage a side, Miller compensation with rppd nulling resistor, CMFB2 (loop break cmfb2_o/cmfb2_i) | 40 uA (drivers 10, CMFB2 5, vref1 5, divider 2) | 10 pF load a side plus Cfb and the feedback chopper |
-| ccia | the top level: iref, clkgen, core and ota2 with the loop-break pairs joined and estimated wire loads | 150 uA (margin 20) | |
+| ccia | the top level: iref, clkgen, core and ota2 with the loop-break pairs joined and estimated wire loads between the blocks | 150 uA (margin 20) | |
+
+## Layout of core
+
+layout/core.py draws core from the kit's PCells (SG13_dev: pmosHV, nmosHV, cmim, ptap1, ntap1) with
+every wire a straight segment that the script places; it reads every size from the netlists in
+cells/ and stops if the netlist and the drawing disagree. The block is 175.6 um x 406.2 um.
+
+| region | content |
+|---|---|
+| capacitor array | 200 Cin units and 2 Cfb units of 8 um x 8 um in 14 x 19 places at 11.0 um pitch (the Metal5 and TopMetal1 plates' own spacing), Cin columns interleaved on one centroid, the two Cfb units at the centre beside a dummy each, a ring of dummy units with their plates on vss |
+| input pair | ABBA over BAAB with dummy fingers at the row ends, in one NWell on the tail together with the Cgd-neutralising devices |
+| fold and loads | sinks and cascodes interdigitated with row-end dummies, PMOS loads and cascodes, CMFB1 |
+| choppers | input and feedback choppers and the demodulator, every gate drawn alike |
+| ties | a ptap row under every NMOS row, a ring round the block, an ntap in every well |
+
+The virtual nodes run between vss shields, and their Metal4 trunks are placed last, in a column
+that no clock or hold track reaches within 3 um. Every port and every net a bench reads (vgp, vgn,
+vcmi, fa, fb, tail, ip, in, fp, fn) is labelled on Metal3 in the top cell. The benches of
+signoff/ccia.toml simulate core's extraction (capacitance only) with the other blocks as schematics.
+
+![core](doc/core_layout.png)
 
 ## Files
 
 | path | what |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: iref, clkgen, chopper, coupling, ota1, demod, core, ota2, ccia; coupling.spice is written by cells/coupling.py |
-| benches/ | plain ngspice decks, one a bench, and the Python that reduces their records |
-| python/ccia/ | measurements (chop-period means, sine fit, loop margins, settling, drift) and the production trim |
-| signoff/ | ccia.toml (benches, rows of the project, faults), core.toml (core alone, kind analog, its noise row; no layout yet), ccia.limits.toml and core.limits.toml (the locked rows), pending (every unmet row and unbuilt part) |
+| layout/ | core.py draws core from the kit's PCells (build/gds/core.gds, never committed); render.py draws doc/core_layout.png from it |
+| benches/ | plain ngspice decks, one a bench, powerup.inc shared by the chopping benches, and the Python that reduces their records; rules.py measures two layout rules on the GDS |
+| python/ccia/ | measurements (chop-period means, sine fit, loop margins, settling, drift, layout rules) and the production trim |
+| signoff/ | ccia.toml (benches, rows of the project, faults), core.toml (core alone, kind analog: DRC, LVS, extraction and its noise row), the locked ccia.limits.toml and core.limits.toml, pending (every unmet row and unbuilt part) |
+| crossings/ | a configuration with eight more corners for `make crossings`, outside CI |
 | tests/ | unit tests of the Python; tests/cases holds synthetic inputs, tests/faults the planted bugs |
-| doc/ | review table, design failures, CI time |
-| doc/design_review.rst | the second review of the plan |
+| doc/ | design_review.rst (the review table), failures.md (design failures), ci-time.md, crossings.md, core_layout.png |
 
 ## Setting up and running
 
-The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT (OSDI models compiled), Python 3
-with NumPy, and `signoff`, the sign-off command installed on the machine, which runs every bench at
-every corner and holds each figure to its locked row. Only a last line of SIGNOFF PASS from
-`signoff run` is signed off; SIGNOFF OPEN means that what failed stands in signoff/pending.
+The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT (OSDI models compiled), KLayout
+with its Python module, Python 3 with NumPy, and `signoff`, the sign-off command installed on the
+machine, which runs every bench at every corner and holds each figure to its locked row. Only a
+last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that what failed
+stands in signoff/pending.
 
-    make sim     # the whole amplifier at typical: dc bench, its figures printed
-    make test    # what CI runs: signoff run on each configuration in signoff/, whole, then the Python tests
+    make sim     # the main job: the whole amplifier at typical, dc bench, its figures printed
+    make test    # what CI runs: draws core, signoff run on each configuration in signoff/, then the Python tests
 
-`.ci/run` installs what is missing, calls `make test` and prints signoff/pending. signoff notes for each
-bench that its operating point came from ngspice's transient operating point: the benches ask for
-it on purpose (a 600 us power-up with the clock held; Newton does not converge on the bias
-element, doc/failures.md), and each fails a run whose power-up switch is still closed.
+`.ci/run` installs what is missing, calls `make test` and prints signoff/pending. Other targets:
+`make layout` draws build/gds/core.gds, `make crossings` runs each block's shortest bench at eight
+more corners (doc/crossings.md), and `make gain-full` fits the gain over a whole 100 Hz period.
+
+Every chopping bench powers the chip up in ngspice's transient operating point (a 600 us ramp with
+the clock held, benches/powerup.inc), because Newton does not converge on the bias element
+(doc/failures.md); signoff notes this for each run, and each run fails if the power-up switch is
+still closed. The dc and duty benches take a figure only once it has settled: each point settles
+for 140 us and is then read over two windows of two chop periods, and a run whose two windows
+differ by more than 1 uV at the input fails.
 
 ## Production trim
 
