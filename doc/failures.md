@@ -155,9 +155,10 @@ Cause: in the clean-clone CI run of 49dec5d, three of some 150 mismatch runs end
 too small" at the PTAT core's gate (pgp in iref): the transient operating point of the dc bench's
 +0.5 V common-mode point at ss_cold sample 7, that of the mid-rail point at ss, -55 C and 3.6 V
 sample 9, and the trim bench's DC operating point at code 24 at ss_cold sample 6, after Newton, gmin
-stepping, source stepping and the transient fallback had all failed. The same dc deck powered up with
-50 ns or 200 ns steps in place of 100 ns, and a 20 us supply ramp started the trim point's reference
-to 12.1 uA, so nothing shows that these dies fail to start.
+stepping, source stepping and the transient fallback had all failed. Both dc power-ups finish with
+50, 70, 150 or 200 ns steps in place of 100 ns (scratch runs of the two decks, 2026-12-25), and a
+20 us supply ramp started the trim point's reference to 12.1 uA, so nothing shows that these dies
+fail to start; with about one power-up in 80 stopping, any single step size may stop another die.
 Fix: the trim bench now reads IMON after a supply ramp, over two windows that must agree within
 0.1 %, in place of a DC operating point. The dc bench keeps its 100 ns power-up steps, because no
 other step was tried on every die; the two voided runs stand in signoff/pending under offset, cmrr
