@@ -14,9 +14,11 @@ cells/coupling.spice: cells/coupling.py
 	$(PYTHON) cells/coupling.py
 
 # the drawn core, from the kit's PCells
+# The kit's PCell library writes a fixed file name in the temporary folder while it loads, so two
+# layouts drawn at once (signoff builds its faults in parallel) get a folder each.
 layout: cells
 	mkdir -p build/gds
-	klayout -zz -r layout/core.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # the whole amplifier at typical: dc bench, figures printed
 sim: cells

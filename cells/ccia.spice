@@ -5,11 +5,18 @@
 .subckt ccia inp inn outp outn clk trim4 trim3 trim2 trim1 trim0 imon vdd vss
 
 * reference: each loop-break pair joined by one net
-Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold reg reg vdd vss iref
+Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi reg reg vdd vss iref
 Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss clkgen
-Xcore inp inn outp outn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold p1 p1b p2 p2b d1 d1b d2 d2b
+Xcore inp inn outp outn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold holdi p1 p1b p2 p2b d1 d1b d2 d2b
 + vdd cmfb1 cmfb1 vdd vss core
 Xota2 o1p o1n outp outn vref1 isrc3 cmfb2 cmfb2 vdd vss ota2
+
+* power-up short across the bridge, opened by holdi with core's output clamps, after hold has let the
+* virtual nodes float, so Cin keeps no signal charge at release
+* two halves with drain and source swapped, so inp and inn see the same junctions
+* 2 x 100u/0.45u: about 50 Ohm at ss_cold, a fortieth of the bridge's 2 kOhm
+XSIa inp holdi inn vss sg13_hv_nmos w=100u l=0.45u ng=10
+XSIb inn holdi inp vss sg13_hv_nmos w=100u l=0.45u ng=10
 
 * estimated wire loads between blocks
 XWp1 p1 vss cparasitic c=40f
@@ -29,4 +36,5 @@ XWb3 isrc1 vss cparasitic c=20f
 XWb4 isrc2 vss cparasitic c=20f
 XWb5 isrc3 vss cparasitic c=20f
 XWh hold vss cparasitic c=20f
+XWhi holdi vss cparasitic c=20f
 .ends ccia

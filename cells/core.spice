@@ -2,7 +2,7 @@
 .include coupling.spice
 .include ota1.spice
 .include demod.spice
-.subckt core inp inn outp outn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold p1 p1b p2 p2b d1 d1b d2 d2b
+.subckt core inp inn outp outn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold holdi p1 p1b p2 p2b d1 d1b d2 d2b
 + vdd_tail cmfb1_o cmfb1_i vdd vss
 
 * input chopper: about 200 Ohm a gate at mid-rail, ss_cold and ff_hot (noise)
@@ -14,10 +14,9 @@ Xota1 vgp vgn fa fb na nb la lb qa qb o1p o1n vref1 vcmi vbr isnk1 isnk2 isrc1 i
 + vdd_tail vdd vss ota1
 Xdemod fa fb na nb la lb qa qb d1 d1b d2 d2b vdd vss demod
 
-* power-up clamps
-* with hold high the first stage's and the amplifier's outputs are shorted differentially, so Cfb
-* holds no charge at release; their resistance hardly matters against the drivers' output resistance
-XSO1 o1p hold o1n vss sg13_hv_nmos w=2u l=0.5u
-XSO2 outp hold outn vss sg13_hv_nmos w=2u l=0.5u
+* power-up clamps: o1p to o1n and outp to outn until holdi falls, after hold has let the virtual nodes
+* float, so Cfb keeps no charge at release; their resistance hardly matters against the drivers'
+XSO1 o1p holdi o1n vss sg13_hv_nmos w=2u l=0.5u
+XSO2 outp holdi outn vss sg13_hv_nmos w=2u l=0.5u
 
 .ends core

@@ -22,7 +22,7 @@ LAYERS = {
 }
 LABEL_PURPOSE = 25
 
-PORTS = ("inp inn outp outn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold p1 p1b p2 p2b d1 d1b d2 d2b "
+PORTS = ("inp inn outp outn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold holdi p1 p1b p2 p2b d1 d1b d2 d2b "
          "vdd_tail cmfb1_o cmfb1_i vdd vss").split()
 PROBED = "vgp vgn vcmi fa fb tail ip in fp fn".split()
 
@@ -663,7 +663,7 @@ def main():
             if net in VIRTUAL and any(track[1] - TRUNK_REACH <= x <= track[2] + TRUNK_REACH
                                       and y0 - 0.2 <= track[0] <= y1 + 0.2
                                       for (_, name), track in tracks.items()
-                                      if name in CLOCKS | {"hold"} and track[1] is not None):
+                                      if name in CLOCKS | {"hold", "holdi"} and track[1] is not None):
                 continue
             if all(abs(x - (ux0 + ux1) / 2) > VIRTUAL_CLEARANCE or y0 > uy1 or y1 < uy0
                    for ux0, ux1, uy0, uy1, other in trunk_used
