@@ -7,8 +7,9 @@ cut, R23-R27 by reading the layout and model plan, and L1 in the first extractio
 Each row gives the failing case, its severity, the fix or the reason for none, the test or run that
 covers it, and its state today.
 
-"CI run" is the clean-clone run of ``.ci/run`` named in the README (commit c3adae7, 2026-12-25), on the extracted core
-with the other blocks as schematics. "Study" is a run made once outside CI with ``signoff sim`` on
+"CI run" is the clean-clone run of ``.ci/run`` at commit c3adae7 (2026-12-25), on the extracted
+core with the other blocks as schematics, and "run of 497ee8f" the whole sign-off run of that commit
+named in the README. "Study" is a run made once outside CI with ``signoff sim`` on
 the schematic (2026-12-25); its deck or cell copy was a scratch copy and is not kept, so the row
 says what was changed and what it read.
 
@@ -94,12 +95,11 @@ says what was changed and what it read.
      - Row cmrr (CI run). Study: die 11 at tt, the two-point figure against a +1 V step held 10 ms
        with chopping.
      - Met: 110.24 dB two-point against 109.73 dB after the long step, 0.52 dB apart (2 dB
-       allowed). cmrr at least 126.2 dB on 35 of 36 dies; one run is void (R28 row,
-       signoff/pending). The locked row's text says the two common modes lie 0.5 V apart; the bench
-       puts them 1.0 V apart and divides by 1.0 V. Open: a 1 V downward step (beyond the 0.5 V the
-       pins promise) leaves the virtual nodes near 0.12 V for about 0.1 s, and die 11 carries 0.44
-       mV at the input meanwhile (signoff/pending, cm_step_down_1v); a 0.5 V downward step costs
-       under 0.2 uV.
+       allowed). cmrr at least 123.9 dB on 36 of 36 dies (run of 497ee8f). The locked row's text says the two common modes lie 0.5 V apart; the bench
+       puts them 1.0 V apart and divides by 1.0 V. A 0.5 V downward step costs under 0.2 uV (study).
+       A 1 V downward step leaves the virtual nodes near 0.12 V for about 0.1 s, and die 11
+       carries 0.44 mV at the input meanwhile (study), so the README's pin table limits
+       common-mode steps to 0.5 V and states the recovery of a 1 V step.
    * - R9
      - Offset and CMRR under mismatch were judged at tt only.
      - serious
@@ -120,7 +120,8 @@ says what was changed and what it read.
      - Cascodes 32u x 10u; the pair's Cgd neutralised by half-width copies held off.
      - Offset rows under mismatch at three corners (CI run).
      - Fixed: offset absolute mean plus 3 sigma 5.09 uV at tt, 4.63 at ss_cold, 5.85 at ff_hot over 12 dies
-       each (35 of the 36 runs complete).
+       each (35 of the 36 runs complete), and 5.92, 5.61 and 6.82 uV over all 36 after the release
+       was changed (R29, run of 497ee8f).
    * - R12
      - The noise split did not close at 125 C.
      - serious
@@ -279,14 +280,16 @@ says what was changed and what it read.
    * - R29
      - Power-up leaves charge on the virtual nodes.
      - serious
-     - While hold is high, core shorts o1p to o1n and outp to outn, so release leaves no charge on
-       Cfb.
-     - Row release_vg (dc bench, tt at -55 C and 125 C); rows offset_duty_lo and offset_duty_hi;
-       the start-up bench prints release_vg_mv with the clock running.
-     - Fixed for a power-up without signal: release_vg reads 0.030-0.033 mV at -55 C and 125 C (CI
-       run). Open with a signal present: the start-up bench (clock running, 10 mV in) leaves the
-       chopped input on the virtual nodes, 8.0 mV at tt, draining with about 3.6 ms
-       (signoff/pending, release_with_signal).
+     - While hold is high the virtual nodes sit at vcmi; core shorts o1p to o1n and outp to outn,
+       and a short joins INP and INN, until holdi falls about 1 us after hold, so the virtual
+       nodes float before Cin or Cfb can take charge, with or without a bridge signal.
+     - Row release_vg (dc bench, tt at -55 C and 125 C); row release_signal (start-up bench, clock
+       running, 10 mV in, fast and slow ramps, every corner); rows offset_duty_lo and
+       offset_duty_hi.
+     - Fixed: release_vg reads 0.030-0.032 mV at -55 C and 125 C. With 10 mV in, release_signal
+       reads 0.63 mV at ff_hot, and the fast ramps of the tt and ss_cold runs 0.76 and 0.70 mV
+       (run of 497ee8f, extracted core), where 8.0 mV was left before. ngspice stopped the slow
+       ramps at tt and ss_cold (signoff/pending).
    * - L1
      - The drawn core read -12.7 uV of offset at tt with no mismatch.
      - serious

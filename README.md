@@ -25,65 +25,68 @@ is Cin/Cfb down to DC.
 
 ## Results
 
-Every figure below comes from one run: the clean-clone run of `.ci/run` at commit c3adae7 on
-2026-12-25 with an empty HOME (`signoff run`, whole, on signoff/ccia.toml and signoff/core.toml),
-which took 47 min 5 s on 8 cores. core is simulated from the netlist extracted from its drawn
-layout (capacitance only); iref, clkgen and ota2 are schematics, which is what signoff's words "on
-the schematic" refer to in its own table. No figure comes from a model. "Worst" is the worst figure
-over the corners tt, ss_cold and ff_hot, the listed conditions and the mismatch dies of the row; a
-3 sigma entry is the absolute mean plus three standard deviations over the dies.
+Every figure below comes from one run: `signoff run` on signoff/ccia.toml and signoff/core.toml,
+whole, at commit 497ee8f on 2026-12-25 in the working tree, 53 min on 8 cores with the crossings running beside it at low priority. core is simulated from the netlist extracted from
+its drawn layout (capacitance only); iref, clkgen and ota2 are schematics, which is what signoff's
+words "on the schematic" refer to in its own table. No figure comes from a model. "Worst" is the
+worst figure over the corners tt, ss_cold and ff_hot, the listed conditions and the mismatch dies of
+the row; a 3 sigma entry is the absolute mean plus three standard deviations over the dies.
 
 ccia's last line was SIGNOFF OPEN: every row that failed stands in signoff/pending, and the faults
-check caught all four planted faults (function_tt 33.93 dB with Cfb doubled, fold_glitch 653 mV
+check caught all four planted faults (function_tt 33.93 dB with Cfb doubled, fold_glitch 647 mV
 with break-before-make demodulator phases, wake_iref 0 uA with the start-up injectors off, rule_lub
-70 um with the ties beside the NMOS sinks and cascodes left out). core's last line was SIGNOFF
-PASS: zero DRC errors, an LVS match, extraction and its noise row. Nothing of ccia is signed off.
-Three rows read "not measured" because one run of each stopped in its power-up at the reference's
-PTAT core (doc/failures.md); the figures of their other runs are given beside them.
+70 um with the ties beside the NMOS sinks and cascodes left out). core's last line was SIGNOFF PASS: zero DRC
+errors, an LVS match, extraction and its noise row. Nothing of ccia is signed off. Ten rows read
+"not measured" because ngspice stopped some of their runs: a NaN from the kit's MOS model enters the
+solution and nothing recovers it (doc/failures.md). The stab run at tt, the start-up bench's slow
+ramp at tt and ss_cold, one trim die and one die of offset_ss_36 stopped; the figures of the other
+runs are given beside them, and for the start-up rows also those of the fast ramps that the stopped
+runs finished first.
 
 | row | limit | worst | where | least .. greatest | state |
 |---|---|---|---|---|---|
-| offset | at least -25, at most 25 uV | 5.85 uV (3 sigma about the mean) | ff_hot | -3.18 .. 3.39 uV (36 mid-rail points) | not measured: one run void (pending) |
+| offset | at least -25, at most 25 uV | -6.8249 uV | ff_hot, 3sigma of 12 samples | -6.8249 .. 6.6368 | met |
 | gain | at least 39.5, at most 40.5 dB | 39.952 dB | ss_cold | 39.952 .. 39.959 | met |
-| noise | at most 40 nV/rtHz | 25.556 nV/rtHz | ff_hot | 19.931 .. 25.556 | met |
+| noise | at most 40 nV/rtHz | 25.549 nV/rtHz | ff_hot | 19.927 .. 25.549 | met |
 | iref_trim | at least -5, at most 5 % | -0.7102 % | ff_hot temp=27 | -0.7102 .. 0.586 | met |
-| ic_drift | at most 15 % | 5.0482 % | ff_hot temp=125 | 2.3032 .. 5.0482 | met |
-| cmrr | at least 90 dB | 126.2 dB | ff_hot | 126.2 .. 162.2 dB (35 of 36 runs) | not measured: one run void (pending) |
+| ic_drift | at most 15 % | 5.0482 % | ff_hot temp=125 | 2.3031 .. 5.0482 | met |
+| cmrr | at least 90 dB | 123.93 dB | ff_hot sample 12 | 123.93 .. 189.06 | met |
 | supply | at most 300 uA | 103.5 uA | tt | 103.5 .. 103.5 | met |
-| offset_stretch | at least -5, at most 5 uV | 5.85 uV (3 sigma about the mean) | ff_hot | -3.18 .. 3.39 uV (36 mid-rail points) | not measured: one run void (stretch) |
-| ic_drift_stretch | at most 8 % | 5.0482 % | ff_hot temp=125 | 2.3032 .. 5.0482 | met (stretch) |
+| offset_stretch | at least -5, at most 5 uV | -6.8249 uV | ff_hot, 3sigma of 12 samples | -6.8249 .. 6.6368 | missed on the schematic (stretch) |
+| ic_drift_stretch | at most 8 % | 5.0482 % | ff_hot temp=125 | 2.3031 .. 5.0482 | met (stretch) |
 | function_tt | at least 39.5, at most 40.5 dB | 39.957 dB | tt | 39.957 .. 39.957 | met |
 | function | at least 39.5, at most 40.5 dB | 39.953 dB | ss_cold | 39.953 .. 39.959 | met |
-| pm_loop | at least 45 deg | 94.979 deg | ff_hot | 94.979 .. 95.475 | met |
-| pm_cmfb1 | at least 45 deg | 126.27 deg | ss_cold | 126.27 .. 126.66 | met |
-| pm_cmfb2 | at least 45 deg | 139.63 deg | ff_hot | 139.63 .. 141.5 | met |
-| pm_ref | at least 45 deg | 66.148 deg | ff_hot | 66.148 .. 70.041 | met |
-| startup_iref | at least 5 uA | 6.3241 uA | ss_cold | 6.3241 .. 15.128 | met |
-| startup_time | at most 500 us | 284.1 us | ss_cold | 224.1 .. 284.1 | met |
+| pm_loop | at least 45 deg | 94.989 deg | ff_hot | 94.989 .. 95.196 (tt stopped) | not measured at tt (pending) |
+| pm_cmfb1 | at least 45 deg | 126.27 deg | ss_cold | 126.27 .. 126.66 (tt stopped) | not measured at tt (pending) |
+| pm_cmfb2 | at least 45 deg | 139.63 deg | ff_hot | 139.63 .. 140.99 (tt stopped) | not measured at tt (pending) |
+| pm_ref | at least 45 deg | 66.148 deg | ff_hot | 66.148 .. 70.041 (tt stopped) | not measured at tt (pending) |
+| startup_iref | at least 5 uA | 15.128 uA | ff_hot | slow ramp stopped at tt and ss_cold; their fast ramps 10.018 and 6.3241 | not measured at tt and ss_cold (pending) |
+| startup_time | at most 500 us | 224.1 us | ff_hot | slow ramp stopped at tt and ss_cold; their fast ramps 254.1 and 294.1 | not measured at tt and ss_cold (pending) |
 | model_ripple | at least -20, at most 20 % | - | - | - | not built (pending) |
 | rule_lub | at most 20 um | 9 um | tt | 9 .. 9 | met |
 | rule_wide_space | at least 0 um | 0.16 um | tt | 0.16 .. 0.16 | met |
 | **project rows** | | | | | |
-| offset_duty_lo | at least -25, at most 25 uV | 2.903 uV | tt sample 5 | -1.2421 .. 2.903 | met |
-| offset_duty_hi | at least -25, at most 25 uV | 4.8576 uV | tt sample 3 | -4.4598 .. 4.8576 | met |
-| offset_ss_36 | at least -25, at most 25 uV | 4.22 uV (3 sigma about the mean) | ss_cold vdd=3.6 | -2.24 .. 2.28 uV (11 of 12 runs) | not measured: one run void (pending) |
-| release_vg | at least -1, at most 1 mV | 0.032718 mV | tt cmpoints=0 full=0 temp=125 | 0.029787 .. 0.032718 | met |
-| iref_trim_mismatch | at least -5, at most 5 % | -1.3899 % | ss_cold temp=27 sample 3 | -1.3899 .. 1.085 | met |
-| bw_drift | at least -25, at most 25 % | -6.751 % | ss_cold temp=-55 | -6.751 .. 2.246 | met |
+| offset_duty_lo | at least -25, at most 25 uV | 2.8356 uV | tt sample 1 | -1.0238 .. 2.8356 | met |
+| offset_duty_hi | at least -25, at most 25 uV | -4.6197 uV | tt sample 1 | -4.6197 .. 2.8318 | met |
+| offset_ss_36 | at least -25, at most 25 uV | 5.78 uV (3 sigma about the mean, 11 dies) | ss_cold vdd=3.6 | -5.197 .. 2.048 (sample 9 stopped) | not measured: one run stopped (pending) |
+| release_vg | at least -1, at most 1 mV | 0.03172 mV | tt cmpoints=0 full=0 temp=-55 | 0.03025 .. 0.03172 | met |
+| release_signal | at most 1 mV | 0.6262 mV | ff_hot | slow ramp stopped at tt and ss_cold; their fast ramps 0.7578 and 0.6968 | not measured at tt and ss_cold (pending) |
+| iref_trim_mismatch | at least -5, at most 5 % | -1.3899 % | ss_cold temp=27 sample 3 | -1.3899 .. 1.085 (35 of 36 dies) | not measured: tt sample 3 stopped (pending) |
+| bw_drift | at least -25, at most 25 % | -6.75 % | ss_cold temp=-55 | -6.75 .. 2.21 (tt stopped) | not measured at tt (pending) |
 | pm_ref_code0 | at least 45 deg | 62.957 deg | ff_hot code4=0 | 62.957 .. 67.086 | met |
 | pm_ref_code31 | at least 45 deg | 68.588 deg | ff_hot code0=1 code1=1 code2=1 code3=1 code4=1 | 68.588 .. 72.043 | met |
-| fold_glitch | at most 150 mV | 87.531 mV | ff_hot | 55.611 .. 87.531 | met |
+| fold_glitch | at most 150 mV | 87.349 mV | ff_hot | 55.406 .. 87.349 | met |
 | wake_iref | at least 5 uA | 6.3227 uA | ss_cold | 6.3227 .. 15.126 | met |
 | rppd_noise | at least -2, at most 2 % | 0.94608 % | ss_cold | 0.43897 .. 0.94608 | met |
 | **core** | | | | | |
-| noise_core | at most 40 nV/rtHz | 25.556 nV/rtHz | ff_hot | 19.931 .. 25.556 | met (extracted core) |
+| noise_core | at most 40 nV/rtHz | 25.549 nV/rtHz | ff_hot | 19.927 .. 25.549 | met (extracted core) |
 
 ## Pins
 
 | pin | function |
 |---|---|
 | VDD, VSS | 3.0-3.6 V, 0 V |
-| INP, INN | bridge input, common mode 0.3 V to VDD - 0.3 V |
+| INP, INN | bridge input, common mode 0.3 V to VDD - 0.3 V, steps of at most 0.5 V (a 1 V downward step leaves the virtual nodes near 0.12 V for about 0.1 s); shorted to each other while the macro powers up |
 | OUTP, OUTN | differential output, common mode VDD/2, +-1 V full scale, 10 pF each |
 | CLK | chop clock, 100 kHz, 0/VDD, duty 50 +- 0.1 % (held static, it holds the choppers) |
 | TRIM4..TRIM0 | 5-bit trim of the reference, code 16 nominal |
@@ -101,15 +104,15 @@ whole macro at 103.5 uA against a budget of 150 uA and the specification's 300 u
 
 | cell | job | budget | sizing constraint |
 |---|---|---|---|
-| iref | constant-IC reference: PTAT core, trimmed rppd R2, gm/ID regulator with loop break reg_o/reg_i, mirrors, start-up, power-up hold | 34 uA (own branches 16.5, IMON 10, three 2.5 uA sources) | IMON 10.0 uA at code 16 after trim |
+| iref | constant-IC reference: PTAT core, trimmed rppd R2, gm/ID regulator with loop break reg_o/reg_i, mirrors, start-up, power-up timer with its two releases (hold, then holdi about 1 us later) | 34 uA (own branches 16.5, IMON 10, three 2.5 uA sources) | IMON 10.0 uA at code 16 after trim |
 | clkgen | two-phase chop clock from CLK: p phases break before make, d phases make before break | 10 uA at 100 kHz | dead time three slow stages, overlap the middle one |
 | chopper | four CMOS transmission gates, straight on p1, crossed on p2 | none static | input use wn=14u wp=24u (about 200 Ohm at mid-rail, at most 300 Ohm at ss_cold and ff_hot), feedback use wn=1u wp=2u |
 | coupling | Cin (100 units) and Cfb (1 unit) a side of one 8u x 8u cap_cmim, bias network, power-up switch | none static | Cin/Cfb = 100, unit about 97 fF |
 | ota1 | PMOS-input folded cascode with continuous-time CMFB1 (loop break cmfb1_o/cmfb1_i) and its bias | 50 uA (tail 20, loads 5, CMFB1 7.5, vcmi 2.5) | input pair at IC about 1 |
 | demod | demodulating chopper at ota1's fold and load nodes, both current-source sets chopped | none static | no fold or load node ever left open |
-| core | input and feedback choppers, coupling, ota1, demod, and the power-up clamps that short o1p to o1n and outp to outn while hold is high: the block that is drawn (layout/core.py) | 50 uA (ota1) | no clock or hold track within 3 um of a virtual node's trunk |
+| core | input and feedback choppers, coupling, ota1, demod, and the power-up clamps that short o1p to o1n and outp to outn until holdi falls: the block that is drawn (layout/core.py) | 50 uA (ota1) | no clock, hold or holdi track within 3 um of a virtual node's trunk |
 | ota2 | class-A output stage a side, Miller compensation with rppd nulling resistor, CMFB2 (loop break cmfb2_o/cmfb2_i) | 40 uA (drivers 10, CMFB2 5, vref1 5, divider 2) | 10 pF load a side plus Cfb and the feedback chopper |
-| ccia | the top level: iref, clkgen, core and ota2 with the loop-break pairs joined and estimated wire loads between the blocks | 150 uA (margin 20) | |
+| ccia | the top level: iref, clkgen, core and ota2 with the loop-break pairs joined, the power-up short across INP and INN (opened by holdi), and estimated wire loads between the blocks | 150 uA (margin 20) | |
 
 ## Layout of core
 
@@ -126,7 +129,7 @@ cells/ and stops if the netlist and the drawing disagree. The block is 175.6 um 
 | ties | a ptap row under every NMOS row, a ring round the block, an ntap in every well |
 
 The virtual nodes run between vss shields, and their Metal4 trunks are placed last, in a column
-that no clock or hold track reaches within 3 um. Every port and every net a bench reads (vgp, vgn,
+that no clock, hold or holdi track reaches within 3 um. Every port and every net a bench reads (vgp, vgn,
 vcmi, fa, fb, tail, ip, in, fp, fn) is labelled on Metal3 in the top cell. The benches of
 signoff/ccia.toml simulate core's extraction (capacitance only) with the other blocks as schematics.
 

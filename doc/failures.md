@@ -163,3 +163,67 @@ Fix: the trim bench now reads IMON after a supply ramp, over two windows that mu
 0.1 %, in place of a DC operating point. The dc bench keeps its 100 ns power-up steps, because no
 other step was tried on every die; the two voided runs stand in signoff/pending under offset, cmrr
 and offset_ss_36.
+
+## The release kept the bridge signal on the virtual nodes
+Cause: with the clock running and 10 mV on the bridge, the power-up switch released the virtual
+nodes while Cin held the chopped input of that instant, 8.0 mV after the start-up bench's 1 us ramp
+at tt, draining with about 3.6 ms. A first short across Cin's bottom plates (ip to in) inside core
+was drawn once; its route put 2.1 fF of p2 beside ip alone, and the offset at tt moved from -0.4 to
+-6.8 uV, so it was taken out.
+Fix: the bridge inputs are shorted at the top level (inp to inn, two halves with drain and source
+swapped), and the short opens with core's output clamps on holdi, which iref lets fall about 1 us
+after hold has let the virtual nodes float. With 2 x 50u/0.45u the short left 1.08 mV on the virtual
+nodes in the first chop period after release at ss_cold (start-up bench, a whole sign-off run made
+before this fix, extracted core), against 0.66 mV at tt; its width was doubled, and the row
+release_signal holds the figure to 1 mV. With 2 x 100u/0.45u the run of 497ee8f reads 0.63 mV at
+ff_hot, and the fast ramps of its tt and ss_cold runs read 0.76 and 0.70 mV.
+
+## Output clamps moved out of core put a demodulator clock beside vgp
+Cause: with the two output clamps moved from core to the top level, the redrawn core's virtual-node
+trunks found another column, and the extraction coupled 0.017 fF of d2b to vgp alone. The offset of
+the nominal die at tt moved from -0.37 to +2.51 uV (dc bench, zero input, extracted core).
+Fix: the clamps stay in core, on a new port holdi, in their old places, and holdi is kept as far from
+the virtual nodes' trunks as hold. The nominal die reads -0.37 uV at tt again, and no clock couples
+to vgp or vgn in the extraction.
+
+## Two layouts drawn at once broke each other
+Cause: signoff builds the two layout faults in parallel, and the kit's PCell library writes a file of
+fixed name (bondpad_code_pre.py) in the temporary folder while it loads and removes it afterwards, so
+one klayout found the file gone and the fault cfb_two_units counted as a failed build.
+Fix: `make layout` gives every klayout its own temporary folder (TMPDIR).
+
+## Power-ups stopped by a square root of a negative number in the kit's MOS model
+Cause: about one simulation in 100 stops with "timestep too small" at pgp, and these stops are
+numerical. With ngspice's debug output the first node that fails to converge is already NaN, and
+every node is NaN from then on, so no smaller step, gmin stepping or source stepping recovers; pgp is
+only the first node of iref in ngspice's order. The stops sit on a knife edge: the deck of ss_cold
+sample 7 stops, and seven copies whose supply RC differs by 0.1 to 0.9 % complete; the reference's
+DC point at sf, 27 C and code 24 stops at 3.0000 V and converges at 3.0001 V. Run under gdb with
+floating-point exceptions enabled, that DC point shows where the NaN starts: inside the kit's PSP
+103 model (psp103.osdi) a square root is taken of -2.7e-9, a quantity that rounding has pushed
+below zero. The same model also takes logarithms of negative numbers, which converging runs
+discard. The kit's model is not changed here, and ngspice keeps a NaN once it is in the solution.
+Any change to a netlist or a bench moves the stops to other runs.
+
+Attempts:
+
+1. Power-up steps of 50, 70, 150 and 200 ns in place of 100 ns. Each of the two dies stopped in the
+   CI run of d7721fe then completes, but no step was free of stops on every die.
+2. Other solver settings on 120 perturbed DC points of the reference at sf and 27 C: 2 stopped with
+   the project's settings, 1 with KLU and 10 with rshunt = 1e13 (rshunt = 1e12 moves the virtual
+   nodes, see above). None was taken. The trim bench had already replaced its DC point by a supply
+   ramp.
+3. A gentler release: the amplifier's loop and inputs are now released by holdi, which ramps down
+   over about 1 us after hold. A variant whose hold itself fell slowly completed 16 of 16 perturbed
+   decks of the two stopped dies, against 14 of 16 before.
+4. The start-up bench's stops all came 0.1 to 0.4 us after a chop edge while the 1 ms supply ramp
+   stood near 1.0 V (tt, ss_cold and sf_cold at 290, 340 and 360 us, and tt at 400 us on an
+   earlier netlist), so the clock was gated by hold in clkgen (the input inverter made a NOR with
+   hold). The dc bench's power-up then stopped at tt at -55 C, 27 C and 125 C alike, and the gate
+   was taken out again.
+
+Result: in the whole sign-off run of 497ee8f, seven runs stopped: the stab bench at tt and the two
+tt points of bw_drift, in the same 27 C power-up at tt that each of them runs, the start-up bench's
+slow ramp at tt and at ss_cold (at 290 and 340 us), the trim bench's code 24 on tt sample 3, and
+the dc bench's power-up of ss_cold sample 9 at 3.6 V. Their rows stand in signoff/pending with the figures of the other runs.
+The crossing run of the same tree stopped the start-up bench's slow ramp at sf_cold again.
