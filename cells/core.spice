@@ -15,7 +15,8 @@ Xota1 vgp vgn fa fb na nb la lb qa qb o1p o1n vref1 vcmi vbr isnk1 isnk2 isrc1 i
 Xdemod fa fb na nb la lb qa qb d1 d1b d2 d2b vdd vss demod
 
 * power-up clamps: o1p to o1n and outp to outn until holdi falls, after hold has let the virtual nodes
-* float, so Cfb keeps no charge at release; their resistance hardly matters against the drivers'
+* float, so Cfb keeps no charge at release
+* their resistance hardly matters against the drivers' output resistance
 XSO1 o1p holdi o1n vss sg13_hv_nmos w=2u l=0.5u
 XSO2 outp holdi outn vss sg13_hv_nmos w=2u l=0.5u
 

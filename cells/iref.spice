@@ -171,7 +171,7 @@ XH2p h2 h1 vdd vdd sg13_hv_pmos w=2u l=0.5u
 XH2n h2 h1 vss vss sg13_hv_nmos w=1u l=0.5u
 XH3p hold h2 vdd vdd sg13_hv_pmos w=2u l=0.5u
 XH3n hold h2 vss vss sg13_hv_nmos w=1u l=0.5u
-* input short's gate: falls about 1 us after hold, so the virtual nodes float before the inputs part
+* holdi: falls about 1 us after hold, so the virtual nodes float before the clamps and the input short open
 XH4p holdi h2 vdd vdd sg13_hv_pmos w=2u l=0.5u
 XH4n holdi h2 hs vss sg13_hv_nmos w=1u l=0.5u
 * a quarter unit, about 0.6 uA into 0.6 pF

@@ -25,9 +25,11 @@ is Cin/Cfb down to DC.
 
 ## Results
 
-Every figure below comes from one run: `signoff run` on signoff/ccia.toml and signoff/core.toml,
-whole, at commit 497ee8f on 2026-12-25 in the working tree, 53 min on 8 cores with the crossings running beside it at low priority. core is simulated from the netlist extracted from
-its drawn layout (capacitance only); iref, clkgen and ota2 are schematics, which is what signoff's
+Every figure below comes from one run: the clean-clone run of `.ci/run` at commit 7c1ceac on
+2026-12-25 with an empty HOME (`signoff run`, whole, on signoff/ccia.toml and signoff/core.toml),
+which took 43 min 54 s on 8 cores. Its netlists are those of 497ee8f, and a whole `signoff run` of
+497ee8f in the working tree printed the same tables. core is simulated from the netlist extracted
+from its drawn layout (capacitance only); iref, clkgen and ota2 are schematics, which is what signoff's
 words "on the schematic" refer to in its own table. No figure comes from a model. "Worst" is the
 worst figure over the corners tt, ss_cold and ff_hot, the listed conditions and the mismatch dies of
 the row; a 3 sigma entry is the absolute mean plus three standard deviations over the dies.
@@ -168,7 +170,10 @@ the clock held, benches/powerup.inc), because Newton does not converge on the bi
 (doc/failures.md); signoff notes this for each run, and each run fails if the power-up switch is
 still closed. The dc and duty benches take a figure only once it has settled: each point settles
 for 140 us and is then read over two windows of two chop periods, and a run whose two windows
-differ by more than 1 uV at the input fails.
+differ by more than 1 uV at the input fails. About one run in a hundred stops inside ngspice,
+because the kit's MOS model takes the square root of a slightly negative number at some bias
+points and ngspice cannot leave the NaN again (doc/failures.md). Such a run is void, and its row stands in signoff/pending with the figures of
+the other runs.
 
 ## Production trim
 
