@@ -26,7 +26,7 @@ The whole `.ci/run` took 47 min 5 s of wall time: ccia's spec check 2429 s, its 
 (four faults side by side; the start-up fault now sits on the wake bench and fails within 30 s),
 core's configuration about 65 s, and the Python tests seconds. It stays below the 60 min limit and
 misses the 30 min aim. The clean-clone run of 7c1ceac took 43 min 54 s: spec 2282 s and faults
-296 s, with five runs stopped early by ngspice (doc/failures.md).
+296 s, with seven runs stopped early by ngspice (doc/failures.md).
 
 ## Before the budget
 
