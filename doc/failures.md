@@ -181,10 +181,11 @@ ff_hot, and the fast ramps of its tt and ss_cold runs read 0.76 and 0.70 mV.
 ## Output clamps moved out of core put a demodulator clock beside vgp
 Cause: with the two output clamps moved from core to the top level, the redrawn core's virtual-node
 trunks found another column, and the extraction coupled 0.017 fF of d2b to vgp alone. The offset of
-the nominal die at tt moved from -0.37 to +2.51 uV (dc bench, zero input, extracted core).
+the nominal die at tt moved from -0.37 to +2.51 uV (`signoff sim` of the dc bench at tt, zero
+input, extracted core, on the uncommitted tree of 2026-12-25).
 Fix: the clamps stay in core, on a new port holdi, in their old places, and holdi is kept as far from
-the virtual nodes' trunks as hold. The nominal die reads -0.37 uV at tt again, and no clock couples
-to vgp or vgn in the extraction.
+the virtual nodes' trunks as hold. The nominal die reads -0.37 uV at tt again (the same command on the
+redrawn core), and no clock couples to vgp or vgn in the extraction.
 
 ## Two layouts drawn at once broke each other
 Cause: signoff builds the two layout faults in parallel, and the kit's PCell library writes a file of
