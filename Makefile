@@ -20,8 +20,8 @@ layout: cells
 	mkdir -p build/gds
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/core.py; status=$$?; rm -rf $$tmp; exit $$status
 
-# the whole amplifier at typical: dc bench, figures printed
-sim: cells
+# the whole amplifier at typical: dc bench, figures printed (core is simulated from its drawn layout)
+sim: cells layout
 	signoff sim $(CONFIG) dc --corner tt --samples 0
 
 # what CI runs: every configuration in signoff/, whole, then the Python tests
@@ -35,7 +35,7 @@ pytest:
 
 # the gain bench over a whole 100 Hz period (10.15 ms) at typical, outside CI: the fit over 3 ms
 # that CI uses should agree with it within 0.02 dB
-gain-full: cells
+gain-full: cells layout
 	signoff sim $(CONFIG) gain --corner tt --samples 0 --at tstop=10.15m --out build/gain-full
 
 # each block's shortest bench at the corners where two effects cross, outside CI (doc/crossings.md)

@@ -35,7 +35,7 @@ Cop outp 0 10p
 Con outn 0 10p
 
 .control
-optran 0 0 0 100n 600u 0
+optran 0 0 0 $&pustep 450u 0
 op
 let hold_op = v(hold)
 let vg_off_mv = 1e3 * (v(xcore.vgp) - v(xcore.vcmi))
@@ -65,22 +65,26 @@ echo "gm_ut_id = $&ic_t"
 echo "pair_id_ua = $&id_ua"
 echo "pair_gm_us = $&gm_us"
 
-* again at 27 C
-* the deck's .temp comes back on reset, so the option follows it
-reset
-optran 0 0 0 100n 600u 0
-option temp=27
-op
-let hold_27 = v(hold)
-if hold_27 > 0.5
-  echo "error: the power-up switch is closed at the 27 C operating point (hold $&hold_27 V)"
-  quit 1
+* again at 27 C, unless the first point was already there
+if abs(($t_hot) - 27) lt 0.01
+  let ic_r = $ic_t
+else
+  * the deck's .temp comes back on reset, so the option follows it
+  reset
+  optran 0 0 0 $&pustep 450u 0
+  option temp=27
+  op
+  let hold_27 = v(hold)
+  if hold_27 > 0.5
+    echo "error: the power-up switch is closed at the 27 C operating point (hold $&hold_27 V)"
+    quit 1
+  end
+  let id_r = i(vtail) / 2
+  set id_r = "$&id_r"
+  ac lin 1 1k 1k
+  let gm_r = 2 * mag(i(vshort) / v(xcore.vgp, xcore.vgn))
+  let ic_r = gm_r * 8.617333e-5 * 300.15 / ($id_r)
 end
-let id_r = i(vtail) / 2
-set id_r = "$&id_r"
-ac lin 1 1k 1k
-let gm_r = 2 * mag(i(vshort) / v(xcore.vgp, xcore.vgn))
-let ic_r = gm_r * 8.617333e-5 * 300.15 / ($id_r)
 
 let ic_drift_pct = 100 * abs(($ic_t) / ic_r - 1)
 echo "ic_drift_pct = $&ic_drift_pct"

@@ -2,6 +2,7 @@
 """stab - phase margin, crossover and gain margin of each loop at its last falling 0 dB crossing."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -17,7 +18,20 @@ def main(argv=None):
     parser.add_argument("--reference", metavar="LOOP=REF",
                         help="also read stab_REF.txt and print bw_drift_pct, the change of LOOP's "
                              "crossover against REF's")
+    parser.add_argument("--reference-param", metavar="NAME",
+                        help="take the reference only where the deck's parameter NAME, which "
+                             "signoff hands over as SIGNOFF_NAME, is not 0 (absent means 0)")
     args = parser.parse_args(argv)
+    if args.reference and args.reference_param:
+        value = os.environ.get(f"SIGNOFF_{args.reference_param.upper()}", "0")
+        try:
+            wanted = float(value) != 0
+        except ValueError:
+            print(f"post_stab: SIGNOFF_{args.reference_param.upper()} = {value!r} is not a number",
+                  file=sys.stderr)
+            return 1
+        if not wanted:
+            args.reference = None
     failed = 0
     crossover = {}
     loops = list(args.loops)

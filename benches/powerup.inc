@@ -1,10 +1,11 @@
 * supply and power-up of every chopping bench
 * An ideal follower of a 100 us RC rise, clamped at the corner's supply once the rise passes 95 %
-* (about 300 us), so the transient operating point (optran 0 0 0 100n 600u 0) powers the chip up
-* from zero with the clock held until the hold timer has run out (about 360 us at ss_cold). Newton
-* alone does not converge on the bias element's weak inversion, optran steps above 100 ns stop now
-* and then at the PTAT core, and ngspice forgets optran on reset, so each reset repeats it.
-* Chopping transients after this power-up step at most 50 ns (100 ns stopped them at a chop edge).
+* (about 300 us), so the transient operating point (optran 0 0 0 pustep 450u 0) powers the chip up
+* from zero with the clock held until the hold timer has run out (330-360 us at ss_cold). Newton
+* alone does not converge on the bias element's weak inversion, and ngspice forgets optran on reset,
+* so each reset repeats it.
+.param pustep=100n
+.csparam pustep={pustep}
 vsup sup 0 {vdd}
 Rsup sup ramp 10k noisy=0
 Csup ramp 0 10n

@@ -1,8 +1,9 @@
 * stab - loop gain of the main loop, CMFB1, CMFB2 and the reference's regulation, choppers held (rows pm_*),
-* and the main loop's crossover against its 27 C value (row bw_drift)
+* and the main loop's crossover against its 27 C value (row bw_drift, ref27=1)
 * Built from the leaves: a voltage injection sits in each loop-break pair (T = -v(return) / v(injected side)).
 .include cells/ccia.spice
-.param code4=1 code3=0 code2=0 code1=0 code0=0
+.param code4=1 code3=0 code2=0 code1=0 code0=0 ref27=0
+.csparam ref27={ref27}
 
 .include benches/powerup.inc
 vt4 trim4 0 {code4*vdd}
@@ -16,6 +17,7 @@ Xcore inp inn xp xn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold holdi p1 p1b p2 p
 + vdd c1o c1i vdd vss core
 Xota2 o1p o1n yp yn vref1 isrc3 c2o c2i vdd vss ota2
 vimon imon 0 0
+Rtemp tsense 0 1k
 
 * injections
 vref rego regi dc 0 ac 0
@@ -38,7 +40,7 @@ Cop xp 0 10p
 Con xn 0 10p
 
 .control
-optran 0 0 0 100n 600u 0
+optran 0 0 0 $&pustep 450u 0
 op
 let hold_op = v(hold)
 let vg_off_mv = 1e3 * (v(xcore.vgp) - v(xcore.vcmi))
@@ -60,6 +62,15 @@ let tl = -(v(yp) - v(yn)) / (v(xp) - v(xn))
 let loop_re = real(tl)
 let loop_im = imag(tl)
 wrdata stab_loop.txt loop_re loop_im
+* at 27 C this power-up is the reference: a second one at the same operating point adds nothing
+let t_run = @rtemp[temp]
+set need27 = "$&ref27"
+if ref27 gt 0 and abs(t_run - 27) lt 0.01
+  let loop27_re = loop_re
+  let loop27_im = loop_im
+  wrdata stab_loop27.txt loop27_re loop27_im
+  set need27 = 0
+end
 alter @vmp[acmag] = 0
 alter @vmn[acmag] = 0
 
@@ -90,10 +101,14 @@ let ref_im = imag(tl)
 wrdata stab_ref.txt ref_re ref_im
 alter @vref[acmag] = 0
 
+if $need27 = 0
+  quit 0
+end
+
 * main loop again at 27 C, for the bandwidth's drift over temperature
 * the deck's .temp comes back on reset, so the option follows it
 reset
-optran 0 0 0 100n 600u 0
+optran 0 0 0 $&pustep 450u 0
 option temp=27
 alter @vref[acmag] = 0
 alter @vmp[acmag] = 0.5

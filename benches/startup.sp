@@ -1,7 +1,8 @@
 * startup - supply ramps of 1 us and 1 ms with 10 mV on the bridge: IMON at the end, output settling and
 * the virtual nodes after release (rows startup_iref, startup_time, release_vg)
 .include cells/ccia.spice
-.param tramp=1u tch=10u
+.param tramp=1u tch=10u tmax=50n
+.csparam tmax={tmax}
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
@@ -23,12 +24,11 @@ Cop outp 0 10p
 Con outn 0 10p
 
 .control
-* steps at most 20 ns: with 50 ns the ramp stopped at the PTAT core (timestep too small)
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(outp) v(outn) v(bp) v(bn) i(vimon) v(xdut.hold) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 
-tran 20n 700u uic
+tran $&tmax 700u uic
 let vout = v(outp) - v(outn)
 let vin = v(bp) - v(bn)
 let vdd = v(vdd)
@@ -39,7 +39,7 @@ wrdata startup_fast.txt vdd vout vin imon hold vgd
 
 alterparam tramp=1m
 reset
-tran 20n 1.6m uic
+tran $&tmax 1.6m uic
 let vout = v(outp) - v(outn)
 let vin = v(bp) - v(bn)
 let vdd = v(vdd)

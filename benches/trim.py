@@ -38,9 +38,10 @@ xl5 isrc3 isrc3 vss vss sg13_hv_nmos w=2u l=4u
 .control
 * a power-up, not an operating point: at some dies Newton, gmin and source stepping and the
 * transient operating point all stop at the PTAT core's gate, where a supply ramp starts it
-tran 50n 600u uic
-meas tran imon_early avg i(vmon) from=500u to=550u
-meas tran imon_a avg i(vmon) from=550u to=600u
+* the hold timer, which moves IMON by 0.02 %, runs out by 300 us at every process corner
+tran 50n 400u uic
+meas tran imon_early avg i(vmon) from=300u to=350u
+meas tran imon_a avg i(vmon) from=350u to=400u
 echo "imon_early = $&imon_early"
 echo "imon_a = $&imon_a"
 .endc

@@ -13,10 +13,16 @@ Xota2 o1p o1n outp outn vref1 isrc3 cmfb2 cmfb2 vdd vss ota2
 
 * power-up short across the bridge, opened by holdi with core's output clamps, after hold has let the
 * virtual nodes float, so Cin keeps no signal charge at release
-* two halves with drain and source swapped, so inp and inn see the same junctions
-* 2 x 100u/0.45u: about 50 Ohm at ss_cold, a fortieth of the bridge's 2 kOhm
+* a transmission gate, because an nmos alone has no gate drive at an input common mode of vdd - 0.3 V
+* each polarity in two halves with drain and source swapped, so inp and inn see the same junctions
+* nmos 2 x 100u/0.45u: about 50 Ohm at mid-rail and ss_cold, a fortieth of the bridge's 2 kOhm
 XSIa inp holdi inn vss sg13_hv_nmos w=100u l=0.45u ng=10
 XSIb inn holdi inp vss sg13_hv_nmos w=100u l=0.45u ng=10
+* pmos 2 x 100u/0.45u: the nmos's resistance at the other end of the common-mode range
+XSIc inp holdib inn vdd sg13_hv_pmos w=100u l=0.45u ng=10
+XSId inn holdib inp vdd sg13_hv_pmos w=100u l=0.45u ng=10
+XHIp holdib holdi vdd vdd sg13_hv_pmos w=2u l=0.5u
+XHIn holdib holdi vss vss sg13_hv_nmos w=1u l=0.5u
 
 * estimated wire loads between blocks
 XWp1 p1 vss cparasitic c=40f
@@ -37,4 +43,5 @@ XWb4 isrc2 vss cparasitic c=20f
 XWb5 isrc3 vss cparasitic c=20f
 XWh hold vss cparasitic c=20f
 XWhi holdi vss cparasitic c=20f
+XWhib holdib vss cparasitic c=20f
 .ends ccia

@@ -367,8 +367,9 @@ def write_wrdata(path, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_post(script, folder, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+def run_post(script, folder, *args, env=None):
+    base = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env = dict(base, SIGNOFF_DIR=str(folder), **(env or {}))
     p = subprocess.run([sys.executable, str(ROOT / "benches" / script), *args],
                        env=env, capture_output=True, text=True)
     figures = {}
@@ -495,6 +496,30 @@ class PostStabDrift(unittest.TestCase):
             self.assertNotIn("bw_drift_pct", fig)
             rc, fig, err = run_post("post_stab.py", d, "loop", "--reference", "loop")
             self.assertNotEqual(rc, 0)
+
+    def test_reference_param(self):
+        args = ("loop", "--reference", "loop=loop27", "--reference-param", "ref27")
+        with tempfile.TemporaryDirectory() as d:
+            f, re, im = loop_record(two_pole(fc=12e3))
+            write_wrdata(Path(d) / "stab_loop.txt", {"frequency": f, "loop_re": re, "loop_im": im})
+            # no reference asked: no drift figure, and no missing file
+            for env in ({}, {"SIGNOFF_REF27": "0"}):
+                rc, fig, err = run_post("post_stab.py", d, *args, env=env)
+                self.assertEqual(rc, 0, err)
+                self.assertNotIn("bw_drift_pct", fig)
+                self.assertIn("pm_loop_deg", fig)
+            # asked for, and its record missing
+            rc, fig, err = run_post("post_stab.py", d, *args, env={"SIGNOFF_REF27": "1"})
+            self.assertNotEqual(rc, 0)
+            self.assertIn("stab_loop27.txt", err)
+            f, re, im = loop_record(two_pole(fc=10e3))
+            write_wrdata(Path(d) / "stab_loop27.txt", {"frequency": f, "loop27_re": re, "loop27_im": im})
+            rc, fig, err = run_post("post_stab.py", d, *args, env={"SIGNOFF_REF27": "1.0"})
+            self.assertEqual(rc, 0, err)
+            self.assertAlmostEqual(fig["bw_drift_pct"], 20.0, delta=0.1)
+            rc, fig, err = run_post("post_stab.py", d, *args, env={"SIGNOFF_REF27": "yes"})
+            self.assertNotEqual(rc, 0)
+            self.assertIn("not a number", err)
 
 
 def startup_record(t_ramp, tau, gain=100.0, t_end=1.6e-3, imon_end=10e-6, seed=3,
