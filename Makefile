@@ -40,10 +40,10 @@ gain-full: cells layout
 
 # each block's shortest bench at the corners where two effects cross, outside CI (doc/crossings.md)
 JOBS ?= 8
-CROSSINGS := ss_cold_36,ff_hot_30,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_wcs
+CROSSINGS := ss_cold_36,ff_hot_30,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_wcs,ss_hot_wcs
 crossings: cells layout
 	status=0; \
-	signoff sim crossings/ccia.toml trim glitch noise stab startup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
+	signoff sim crossings/ccia.toml trim glitch noise stab startup release --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
 	signoff sim crossings/ccia.toml dc --corner $(CROSSINGS) --samples 0 --at full=0 -j $(JOBS) --out build/crossings/dc || status=1; \
 	exit $$status
 

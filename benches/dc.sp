@@ -2,7 +2,7 @@
 .include cells/ccia.spice
 .param cm={vdd/2} duty=0.5 tch=10u
 * a point settles for tset, then two windows of twin; its figure is the later window
-.param tset=110u tsig=160u twin=20u
+.param tset=140u tsig=160u twin=20u
 .param tzero={tset+2*twin} tstep={tsig+2*twin}
 * full=0 leaves out the +-10 mV points, cmpoints=0 the two common-mode points
 .param full=1 cmpoints=1
@@ -45,7 +45,7 @@ if $seed > 1
 end
 
 * mid-rail common mode
-optran 0 0 0 $&pustep 450u 0
+optran 0 0 0 $&pustep 400u 0
 if signal > 0
   let tstop = tzero + 2 * tstep
 else
@@ -115,7 +115,7 @@ end
 * common mode 0.5 V down and up, each from its own power-up, no signal
 alterparam cm={vdd/2-0.5}
 reset
-optran 0 0 0 $&pustep 450u 0
+optran 0 0 0 $&pustep 400u 0
 tran 50n $&tzero
 let vod = v(outp) - v(outn)
 let a = tset
@@ -136,7 +136,7 @@ meas tran vtail_lo avg v(xdut.xcore.tail) from=$&b to=$&c
 set vtail_lo = "$&vtail_lo"
 alterparam cm={vdd/2+0.5}
 reset
-optran 0 0 0 $&pustep 450u 0
+optran 0 0 0 $&pustep 400u 0
 tran 50n $&tzero
 let vod = v(outp) - v(outn)
 let a = tset

@@ -35,7 +35,7 @@ Cop outp 0 10p
 Con outn 0 10p
 
 .control
-optran 0 0 0 $&pustep 450u 0
+optran 0 0 0 $&pustep 400u 0
 op
 let hold_op = v(hold)
 let vg_off_mv = 1e3 * (v(xcore.vgp) - v(xcore.vcmi))
@@ -71,7 +71,7 @@ if abs(($t_hot) - 27) lt 0.01
 else
   * the deck's .temp comes back on reset, so the option follows it
   reset
-  optran 0 0 0 $&pustep 450u 0
+  optran 0 0 0 $&pustep 400u 0
   option temp=27
   op
   let hold_27 = v(hold)

@@ -22,7 +22,7 @@ Cop outp 0 10p
 Con outn 0 10p
 
 .control
-optran 0 0 0 $&pustep 450u 0
+optran 0 0 0 $&pustep 400u 0
 op
 let hold_op = v(xdut.hold)
 let vg_off_mv = 1e3 * (v(xdut.xcore.vgp) - v(xdut.xcore.vcmi))

@@ -1,9 +1,9 @@
 * supply and power-up of every chopping bench
 * An ideal follower of a 100 us RC rise, clamped at the corner's supply once the rise passes 95 %
-* (about 300 us), so the transient operating point (optran 0 0 0 pustep 450u 0) powers the chip up
-* from zero with the clock held until the hold timer has run out (330-360 us at ss_cold). Newton
-* alone does not converge on the bias element's weak inversion, and ngspice forgets optran on reset,
-* so each reset repeats it.
+* (about 300 us), so the transient operating point (optran 0 0 0 pustep 400u 0) powers the chip up
+* from zero with the clock held until the hold timer has run out (330-360 us at ss_cold, before
+* 370 us on each of 12 mismatch dies there). Newton alone does not converge on the bias element's
+* weak inversion, and ngspice forgets optran on reset, so each reset repeats it.
 .param pustep=100n
 .csparam pustep={pustep}
 vsup sup 0 {vdd}

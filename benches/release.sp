@@ -2,7 +2,7 @@
 * input common-mode range, 1 us supply ramp, clock running (row release_signal_cm)
 .include cells/ccia.spice
 * cmpos=0 puts the bridge at 0.3 V, cmpos=1 at vdd - 0.3 V
-.param cmpos=0.5 tch=10u tstop=300u tmax=50n
+.param cmpos=0.5 tch=10u tstop=270u tmax=50n
 .param cm={0.3 + cmpos * (vdd - 0.6)}
 .csparam tch={tch} tstop={tstop} tmax={tmax} vfull={vdd} cmpos={cmpos}
 

@@ -40,7 +40,7 @@ Cop xp 0 10p
 Con xn 0 10p
 
 .control
-optran 0 0 0 $&pustep 450u 0
+optran 0 0 0 $&pustep 400u 0
 op
 let hold_op = v(hold)
 let vg_off_mv = 1e3 * (v(xcore.vgp) - v(xcore.vcmi))
@@ -108,7 +108,7 @@ end
 * main loop again at 27 C, for the bandwidth's drift over temperature
 * the deck's .temp comes back on reset, so the option follows it
 reset
-optran 0 0 0 $&pustep 450u 0
+optran 0 0 0 $&pustep 400u 0
 option temp=27
 alter @vref[acmag] = 0
 alter @vmp[acmag] = 0.5

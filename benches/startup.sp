@@ -28,7 +28,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(outp) v(outn) v(bp) v(bn) i(vimon) v(xdut.hold) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 
-tran $&tmax 700u uic
+tran $&tmax 600u uic
 let vout = v(outp) - v(outn)
 let vin = v(bp) - v(bn)
 let vdd = v(vdd)
@@ -39,7 +39,7 @@ wrdata startup_fast.txt vdd vout vin imon hold vgd
 
 alterparam tramp=1m
 reset
-tran $&tmax 1.6m uic
+tran $&tmax 1.45m uic
 let vout = v(outp) - v(outn)
 let vin = v(bp) - v(bn)
 let vdd = v(vdd)

@@ -17,6 +17,8 @@ FIGURE = re.compile(r"^imon_a = (\S+)\s*$", re.M)
 EARLY = re.compile(r"^imon_early = (\S+)\s*$", re.M)
 # largest change of IMON between the two windows, relative
 SETTLED = 1e-3
+# largest time step; another value reruns a die that ngspice stopped
+TSTEP = re.compile(r"^\d+(\.\d+)?n$")
 
 DECK = """\
 trim code {code}
@@ -38,10 +40,10 @@ xl5 isrc3 isrc3 vss vss sg13_hv_nmos w=2u l=4u
 .control
 * a power-up, not an operating point: at some dies Newton, gmin and source stepping and the
 * transient operating point all stop at the PTAT core's gate, where a supply ramp starts it
-* the hold timer, which moves IMON by 0.02 %, runs out by 300 us at every process corner
-tran 50n 400u uic
-meas tran imon_early avg i(vmon) from=300u to=350u
-meas tran imon_a avg i(vmon) from=350u to=400u
+* IMON is settled by 150 us but for a 0.02 % step when the hold timer runs out, at most 300 us
+tran {tstep} 350u uic
+meas tran imon_early avg i(vmon) from=250u to=300u
+meas tran imon_a avg i(vmon) from=300u to=350u
 echo "imon_early = $&imon_early"
 echo "imon_a = $&imon_a"
 .endc
@@ -64,10 +66,17 @@ def bits(code):
     return "\n".join(f"vt{b} trim{b} {'vdd' if code >> b & 1 else '0'} 0" for b in range(4, -1, -1))
 
 
+def tstep():
+    value = os.environ.get("SIGNOFF_TSTEP", "50n")
+    if not TSTEP.match(value):
+        raise BenchError(f"SIGNOFF_TSTEP = {value!r}: give nanoseconds, as 50n")
+    return value
+
+
 def imon_at(code, folder, header, netlist):
     """IMON in A at one code, at the end of a supply ramp."""
     deck = folder / f"trim_code{code:02d}.sp"
-    deck.write_text(DECK.format(code=code, header=header, netlist=netlist, bits=bits(code),
+    deck.write_text(DECK.format(code=code, header=header, netlist=netlist, bits=bits(code), tstep=tstep(),
                                 pin_v=IMON_PIN_V))
     log = folder / f"trim_code{code:02d}.log"
     p = subprocess.run([os.environ.get("NGSPICE", "ngspice"), "-b", deck.name], cwd=folder,

@@ -88,7 +88,7 @@ runs finished first.
 | pin | function |
 |---|---|
 | VDD, VSS | 3.0-3.6 V, 0 V |
-| INP, INN | bridge input, common mode 0.3 V to VDD - 0.3 V, steps of at most 0.5 V (a 1 V downward step leaves the virtual nodes near 0.12 V for about 0.1 s); shorted to each other while the macro powers up |
+| INP, INN | bridge input, common mode 0.3 V to VDD - 0.3 V, steps of at most 0.5 V (a 1 V downward step leaves the virtual nodes near 0.12 V for about 0.1 s); shorted to each other while the macro powers up, by a transmission gate that conducts over the whole common-mode range |
 | OUTP, OUTN | differential output, common mode VDD/2, +-1 V full scale, 10 pF each |
 | CLK | chop clock, 100 kHz, 0/VDD, duty 50 +- 0.1 % (held static, it holds the choppers) |
 | TRIM4..TRIM0 | 5-bit trim of the reference, code 16 nominal |
@@ -114,7 +114,7 @@ whole macro at 103.5 uA against a budget of 150 uA and the specification's 300 u
 | demod | demodulating chopper at ota1's fold and load nodes, both current-source sets chopped | none static | no fold or load node ever left open |
 | core | input and feedback choppers, coupling, ota1, demod, and the power-up clamps that short o1p to o1n and outp to outn until holdi falls: the block that is drawn (layout/core.py) | 50 uA (ota1) | no clock, hold or holdi track within 3 um of a virtual node's trunk |
 | ota2 | class-A output stage a side, Miller compensation with rppd nulling resistor, CMFB2 (loop break cmfb2_o/cmfb2_i) | 40 uA (drivers 10, CMFB2 5, vref1 5, divider 2) | 10 pF load a side plus Cfb and the feedback chopper |
-| ccia | the top level: iref, clkgen, core and ota2 with the loop-break pairs joined, the power-up short across INP and INN (opened by holdi), and estimated wire loads between the blocks | 150 uA (margin 20) | |
+| ccia | the top level: iref, clkgen, core and ota2 with the loop-break pairs joined, the power-up short across INP and INN (a transmission gate opened by holdi and its inverse), and estimated wire loads between the blocks | 150 uA (margin 20) | |
 
 ## Layout of core
 
@@ -161,19 +161,22 @@ stands in signoff/pending.
     make sim     # the main job: the whole amplifier at typical, dc bench, its figures printed
     make test    # what CI runs: draws core, signoff run on each configuration in signoff/, then the Python tests
 
-`.ci/run` installs what is missing, calls `make test` and prints signoff/pending. Other targets:
-`make layout` draws build/gds/core.gds, `make crossings` runs each block's shortest bench at eight
-more corners (doc/crossings.md), and `make gain-full` fits the gain over a whole 100 Hz period.
+`.ci/run` installs what is missing, calls `make test` and prints signoff/pending. Both `make sim`
+and `make test` draw core first, because every ccia bench simulates core's extraction. Other
+targets: `make layout` draws build/gds/core.gds, `make crossings` runs each block's shortest bench
+at nine more corners (doc/crossings.md), and `make gain-full` fits the gain over a whole 100 Hz
+period.
 
-Every chopping bench powers the chip up in ngspice's transient operating point (a 600 us ramp with
+Every chopping bench powers the chip up in ngspice's transient operating point (a 450 us ramp with
 the clock held, benches/powerup.inc), because Newton does not converge on the bias element
-(doc/failures.md); signoff notes this for each run, and each run fails if the power-up switch is
-still closed. The dc and duty benches take a figure only once it has settled: each point settles
-for 140 us and is then read over two windows of two chop periods, and a run whose two windows
-differ by more than 1 uV at the input fails. About one run in a hundred stops inside ngspice,
-because the kit's MOS model takes the square root of a slightly negative number at some bias
-points and ngspice cannot leave the NaN again (doc/failures.md). Such a run is void, and its row stands in signoff/pending with the figures of
-the other runs.
+(doc/failures.md). Each run fails if the power-up switch is still closed. The dc and duty benches
+take a figure only once it has settled: each point settles for 110 us and is then read over two
+windows of two chop periods, and a run whose two windows differ by more than 1 uV at the input
+fails. Now and then ngspice stops a run, because the kit's MOS model takes the square root of a
+slightly negative number at some bias points and ngspice cannot leave the NaN again
+(doc/failures.md). Such a run is void. Its row stays in signoff/pending with a reason that starts
+with 'tool:', and a project row with the same bench, limit and corner but another power-up or time
+step stands in for it.
 
 ## Production trim
 

@@ -228,3 +228,18 @@ tt points of bw_drift, in the same 27 C power-up at tt that each of them runs, t
 slow ramp at tt and at ss_cold (at 290 and 340 us), the trim bench's code 24 on tt sample 3, and
 the dc bench's power-up of ss_cold sample 9 at 3.6 V. Their rows stand in signoff/pending with the figures of the other runs.
 The crossing run of the same tree stopped the start-up bench's slow ramp at sf_cold again.
+
+## The input short did not conduct at the top of the common-mode range
+Cause: the power-up short across INP and INN was NMOS only with its gates on holdi, so at an input
+common mode of VDD - 0.3 V it had about 0.3 V of gate drive. With 10 mV on the bridge there, Cin
+kept the signal at release, and the start-up bench's fast ramp left 8.23, 8.34 and 8.25 mV between
+vgp and vgn at tt, ss_cold and ff_hot, draining with about 4 ms.
+Fix: the short is a transmission gate. PMOS halves of the NMOS halves' size sit beside them, gated by
+holdi inverted at the top level. While the short is closed the bridge's 10 mV reads 0.03-0.06 mV
+across INP and INN at an input common mode of 0.3 V and 0.14-0.23 mV at VDD - 0.3 V. The new row
+release_signal_cm holds both ends at every corner. In the first chop period after release it reads
+0.58-0.94 mV, and 0.21-0.51 mV in the second (`signoff sim crossings/ccia.toml release --corner
+tt,ss_cold,ff_hot,ss_hot_wcs`, extracted core, 2026-12-26). Halving from one period to the next is
+the loop settling the 10 mV step that appears at release, because the chopped error at the virtual
+nodes decays within each period at the loop's bandwidth. Charge left on Cin would stay for
+milliseconds instead.
