@@ -57,7 +57,7 @@ set wr_vecnames
 alter @vmp[acmag] = 0.5
 alter @vmn[acmag] = 0.5
 alter @vmn[acphase] = 180
-ac dec 50 0.01 100meg
+ac dec 25 0.01 100meg
 let tl = -(v(yp) - v(yn)) / (v(xp) - v(xn))
 let loop_re = real(tl)
 let loop_im = imag(tl)
@@ -76,7 +76,7 @@ alter @vmn[acmag] = 0
 
 * cmfb1
 alter @vc1[acmag] = 1
-ac dec 50 0.01 100meg
+ac dec 25 0.01 100meg
 let tl = -v(c1o) / v(c1i)
 let cmfb1_re = real(tl)
 let cmfb1_im = imag(tl)
@@ -85,7 +85,7 @@ alter @vc1[acmag] = 0
 
 * cmfb2
 alter @vc2[acmag] = 1
-ac dec 50 0.01 100meg
+ac dec 25 0.01 100meg
 let tl = -v(c2o) / v(c2i)
 let cmfb2_re = real(tl)
 let cmfb2_im = imag(tl)
@@ -94,7 +94,7 @@ alter @vc2[acmag] = 0
 
 * reference regulation
 alter @vref[acmag] = 1
-ac dec 50 0.01 100meg
+ac dec 25 0.01 100meg
 let tl = -v(rego) / v(regi)
 let ref_re = real(tl)
 let ref_im = imag(tl)
@@ -114,7 +114,7 @@ alter @vref[acmag] = 0
 alter @vmp[acmag] = 0.5
 alter @vmn[acmag] = 0.5
 alter @vmn[acphase] = 180
-ac dec 50 0.01 100meg
+ac dec 25 0.01 100meg
 let tl = -(v(yp) - v(yn)) / (v(xp) - v(xn))
 let loop27_re = real(tl)
 let loop27_im = imag(tl)

@@ -243,3 +243,22 @@ tt,ss_cold,ff_hot,ss_hot_wcs`, extracted core, 2026-12-26). Halving from one per
 the loop settling the 10 mV step that appears at release, because the chopped error at the virtual
 nodes decays within each period at the loop's bandwidth. Charge left on Cin would stay for
 milliseconds instead.
+
+## Runs that ngspice stopped, trapped
+Cause: the stops of the section above are the kit model's, not the circuit's. On f61c977 the same
+seven runs stopped on every rerun. The stab deck of tt completed with other power-up steps or with
+reltol = 1e-4 and read the same margins within 0.002 deg.
+Fix: no bench powers up twice at one operating point. The stab bench takes its 27 C reference only
+where bw_drift asks for it (ref27 = 1), and from its first power-up at a 27 C corner, and the ic
+bench does the same. Every power-up now ends at 400 us, and the start-up bench steps at most 50 ns.
+In the whole `signoff run signoff/ccia.toml` of 9aef24a in the working tree, the stab runs at tt,
+the slow ramps at tt and ss_cold and die 9 of offset_ss_36 completed. One run stopped there:
+
+| run | stop | VDD | state at the last accepted point | first device (nantrap) | explained by the circuit |
+|---|---|---|---|---|---|
+| trim, tt sample 3, code 24 | 197.17 us | 3.3 V | reference settled (pg 2.17 V, ng 0.96 V), hold timer tripping (tc 2.45 V, h1 falling), hold high, no node beyond a rail, every node finite | iref's XPD, the PMOS mirror diode carrying 2.5 uA: a square root of a negative number in psp103.osdi | no |
+
+The trim die stops at the same 197.17 us with 50 ns steps on every rerun, and completes with 45 ns
+steps at +0.401 % (code 14, 10.040 uA), from `signoff sim signoff/ccia.toml trim --corner tt
+--samples 3 --at tstep=45n` (2026-12-26, schematic of iref). Its row stays in signoff/pending with
+a 'tool:' reason.
