@@ -12,7 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from ccia import measure, waves  # noqa: E402
 
-COLUMNS = ["vdd", "vout", "vin", "imon", "hold", "vgd"]
+COLUMNS = ["vdd", "vout", "vin", "imon", "hold", "vgd", "holdi"]
+# the release ends when holdi, which opens the input short and the output clamps, has fallen to this
+# fraction of the supply, so no window holds the moment the bridge signal reaches Cin
+RELEASED = 0.1
 
 
 def imon_end(w, period, t0):
@@ -33,9 +36,9 @@ def settle(w, period, t0, n_final, tol, lo_db, hi_db):
 
 
 def release(w, period, t0):
-    """Release time, and the chop-period means of the virtual-node differential that follow it."""
+    """End of the release, and the chop-period means of the virtual-node differential after it."""
     t = w["time"]
-    t_fall = measure.last_fall(t, w["hold"], 0.5 * w["vdd"][-1])
+    t_fall = measure.last_fall(t, w["holdi"], RELEASED * w["vdd"][-1])
     centres, means = measure.period_means(t, w["vgd"], period, t0)
     after = centres - period / 2 >= t_fall
     if not after.any():
@@ -46,7 +49,7 @@ def release(w, period, t0):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ramps", nargs="+", default=["fast", "slow"],
-                        help="ramp names: reads startup_NAME.txt (time vdd vout vin imon)")
+                        help="ramp names: reads startup_NAME.txt (time vdd vout vin imon hold vgd holdi)")
     parser.add_argument("--t0", type=float, default=0.0, help="start of the first chop period, s")
     parser.add_argument("--period", type=float, default=10e-6, help="chop period, s")
     parser.add_argument("--final-periods", type=int, default=5, help="periods in the final value")

@@ -26,12 +26,15 @@ Cop outp 0 10p
 Con outn 0 10p
 
 .control
-save v(xdut.hold) v(inp) v(inn) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
+save v(xdut.hold) v(xdut.holdi) v(inp) v(inn) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 tran $&tmax $&tstop uic
 let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
 let vin = v(inp) - v(inn)
 let vhalf = vfull / 2
-meas tran t_release when v(xdut.hold)=$&vhalf fall=last
+let vlow = vfull / 10
+meas tran t_hold when v(xdut.hold)=$&vhalf fall=last
+* release ends once holdi has opened the input short and the clamps
+meas tran t_release when v(xdut.holdi)=$&vlow fall=last
 
 * first whole chop period after release
 let a = ceil(t_release / tch) * tch
@@ -41,15 +44,17 @@ if c gt tstop
   echo "error: no two whole chop periods after the release at $&t_release s"
   quit 1
 end
-let t_before = t_release - 5u
-meas tran vin_short avg vin from=$&t_before to=$&t_release
+let t_before = t_hold - 5u
+meas tran vin_short avg vin from=$&t_before to=$&t_hold
 meas tran cm_in avg v(inp) from=$&a to=$&b
 meas tran vg_first avg vgd from=$&a to=$&b
 meas tran vg_second avg vgd from=$&b to=$&c
+let t_hold_us = 1e6 * t_hold
 let t_release_us = 1e6 * t_release
 let short_mv = 1e3 * vin_short
 let release_vg_mv = 1e3 * abs(vg_first)
 let release_vg2_mv = 1e3 * abs(vg_second)
+echo "t_hold_us = $&t_hold_us"
 echo "t_release_us = $&t_release_us"
 echo "input_cm_v = $&cm_in"
 echo "short_mv = $&short_mv"

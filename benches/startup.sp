@@ -26,7 +26,7 @@ Con outn 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(outp) v(outn) v(bp) v(bn) i(vimon) v(xdut.hold) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
+save v(vdd) v(outp) v(outn) v(bp) v(bn) i(vimon) v(xdut.hold) v(xdut.holdi) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 
 tran $&tmax 600u uic
 let vout = v(outp) - v(outn)
@@ -34,8 +34,9 @@ let vin = v(bp) - v(bn)
 let vdd = v(vdd)
 let imon = i(vimon)
 let hold = v(xdut.hold)
+let holdi = v(xdut.holdi)
 let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
-wrdata startup_fast.txt vdd vout vin imon hold vgd
+wrdata startup_fast.txt vdd vout vin imon hold vgd holdi
 
 alterparam tramp=1m
 reset
@@ -45,7 +46,8 @@ let vin = v(bp) - v(bn)
 let vdd = v(vdd)
 let imon = i(vimon)
 let hold = v(xdut.hold)
+let holdi = v(xdut.holdi)
 let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
-wrdata startup_slow.txt vdd vout vin imon hold vgd
+wrdata startup_slow.txt vdd vout vin imon hold vgd holdi
 .endc
 .end

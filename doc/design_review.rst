@@ -290,6 +290,61 @@ says what was changed and what it read.
        reads 0.63 mV at ff_hot, and the fast ramps of the tt and ss_cold runs 0.76 and 0.70 mV
        (run of 497ee8f, extracted core), where 8.0 mV was left before. ngspice stopped the slow
        ramps at tt and ss_cold (signoff/pending).
+   * - R30
+     - ngspice stops the same runs on every rerun (stab at tt and the 27 C power-ups of bw_drift,
+       the slow start-up ramps at tt and ss_cold, trim die 3 at tt, offset_ss_36 die 9), so ten
+       rows have no figure at some corner.
+     - serious
+     - No bench powers up twice at one operating point: stab takes the 27 C reference only for
+       bw_drift (ref27 = 1) and from its first power-up at a 27 C corner, ic likewise. Each run
+       that still stops is trapped with nantrap and recorded in doc/failures.md. A stop that the
+       circuit does not explain keeps a 'tool:' line in signoff/pending, with the same bench and
+       another step standing in: a project row at that corner, or for a mismatch die a rerun by
+       ``signoff sim``.
+     - Final CI run; doc/failures.md ("Runs that ngspice stopped, trapped").
+     - Fixed: in the final CI run the stab runs at tt, the slow ramps and die 9 of offset_ss_36
+       complete, and every locked row has a figure at every corner. The one run that stops, trim
+       die 3 at tt (code 24, 197.17 us), is trapped to iref's XPD, which the circuit does not
+       explain. It reads +0.401 % with 45 ns steps, and its row stays in signoff/pending under
+       'tool:'.
+   * - R31
+     - The spec check's runs add up to 19,048 run-seconds, and the CI took 44-60 min.
+     - moderate
+     - Power-ups of 400 us in place of 600 us, one 27 C reference a stab run only where bw_drift
+       needs it, 25 points a decade in the stab sweeps, 50 ns start-up steps, shorter start-up,
+       trim and release records, release_vg on the corner runs. Settling of 110 us in place of
+       140 us was tried and not taken (6 of 48 dies at ss_cold still moved 1.4-1.6 uV).
+     - Final CI run; doc/ci-time.md.
+     - Fixed: see doc/ci-time.md for the run-seconds of the final CI run and its wall time.
+   * - R32
+     - doc/crossings.md described an earlier tree, and its start-up run at sf_cold had stopped.
+     - moderate
+     - ``make crossings`` run again on the tree of the final CI run, stops handled as under R30.
+     - make crossings (doc/crossings.md).
+     - Fixed: doc/crossings.md names the commit and gives every figure.
+   * - R33
+     - At ss, 3.0 V, 125 C with res, cap and hbt wcs the slow ramp read 1.21 mV for
+       release_signal against its 1 mV bound.
+     - moderate
+     - The transmission-gate input short of R34; the corner joins the crossings as ss_hot_wcs.
+     - Start-up and release benches at ss_hot_wcs (make crossings).
+     - Fixed: release_signal reads 0.74 mV there and release_signal_cm 0.58-0.79 mV
+       (doc/crossings.md).
+   * - R34
+     - The NMOS-only input short does not conduct at an input common mode of VDD - 0.3 V, so
+       8.2-8.3 mV of bridge signal stay on the virtual nodes after release.
+     - serious
+     - The short is a transmission gate (PMOS halves gated by holdi inverted at the top level).
+     - Row release_signal_cm (release bench, 10 mV at 0.3 V and VDD - 0.3 V, every corner).
+     - Fixed: 0.61-0.94 mV in the first chop period after release and 0.21-0.51 mV in the
+       second (final CI run).
+   * - R35
+     - ``make sim`` fails as a fresh clone's first command, because it does not draw core.
+     - moderate
+     - sim and gain-full depend on layout.
+     - ``make sim`` in a fresh clone with an empty HOME.
+     - Fixed: as the first command of a fresh clone of 0abb8b8 with an empty HOME, ``make sim``
+       drew core and printed function_tt 39.957 dB, exit 0 in 4 min 44 s.
    * - L1
      - The drawn core read -12.7 uV of offset at tt with no mismatch.
      - serious

@@ -532,9 +532,11 @@ def startup_record(t_ramp, tau, gain=100.0, t_end=1.6e-3, imon_end=10e-6, seed=3
     imon = imon_end * (1 - np.exp(-t / 20e-6))
     t_release = t_ramp + 100e-6 if t_release is None else t_release
     hold = np.where(t < t_release, vdd, 0.0)
+    holdi = np.where(t < t_release + 1e-6, vdd, 0.0)
     vgd = vg0 * np.exp(-np.clip(t - t_release, 0, None) / tau_vg) * (t >= t_release)
     vgd = vgd + 0.01 * np.sin(2 * np.pi * t / T)
-    return {"time": t, "vdd": vdd, "vout": vout, "vin": vin, "imon": imon, "hold": hold, "vgd": vgd}
+    return {"time": t, "vdd": vdd, "vout": vout, "vin": vin, "imon": imon, "hold": hold, "vgd": vgd,
+            "holdi": holdi}
 
 
 class PostStartup(unittest.TestCase):
@@ -567,6 +569,22 @@ class PostStartup(unittest.TestCase):
                 first = 8e-3 * np.exp(-12e-6 / 40e-6)
                 self.assertAlmostEqual(fig["release_vg_mv"], 1e3 * first, delta=1.5)
                 self.assertGreater(fig["release_vg_mv"], 4.0)
+
+    def test_release_ends_with_holdi(self):
+        # hold falls at 198 us, holdi ramps down from 200 us to 206 us and crosses 10 % at 205.4 us:
+        # 4 mV of one polarity from 203 us to 210 us, 0.5 mV after, so the window from hold's fall
+        # (200-210 us) reads 2.8 mV and the one after the release (210-220 us) 0.5 mV
+        with tempfile.TemporaryDirectory() as d:
+            for name, ramp in (("fast", 1e-6), ("slow", 1e-3)):
+                w = startup_record(ramp, 30e-6, t_release=1.098e-3 if name == "slow" else 198e-6)
+                t, t_hold = w["time"], (1.098e-3 if name == "slow" else 198e-6)
+                t_fall = t_hold + 2e-6
+                w["holdi"] = 3.3 * np.clip(1 - (t - t_fall) / 6e-6, 0, 1)
+                w["vgd"] = np.where(t < t_hold + 5e-6, 0.0, np.where(t < t_hold + 12e-6, 4e-3, 0.5e-3))
+                write_wrdata(Path(d) / f"startup_{name}.txt", w)
+            rc, fig, err = run_post("post_startup.py", d)
+            self.assertEqual(rc, 0, err)
+            self.assertAlmostEqual(fig["release_vg_mv"], 0.5, delta=0.05)
 
     def test_release_never_settles(self):
         with tempfile.TemporaryDirectory() as d:
