@@ -261,4 +261,29 @@ the slow ramps at tt and ss_cold and die 9 of offset_ss_36 completed. One run st
 The trim die stops at the same 197.17 us with 50 ns steps on every rerun, and completes with 45 ns
 steps at +0.401 % (code 14, 10.040 uA), from `signoff sim signoff/ccia.toml trim --corner tt
 --samples 3 --at tstep=45n` (2026-12-26, schematic of iref). Its row stays in signoff/pending with
-a 'tool:' reason.
+a 'tool:' reason. The crossings stopped five more runs, all outside CI (doc/crossings.md):
+
+| run | stop | VDD | state at the last accepted point | first device (nantrap) | explained by the circuit |
+|---|---|---|---|---|---|
+| startup, ss_cold_36, slow ramp | 305.16 us | 1.10 V | hold high, reference starting (pgp 1.03 V), clock running, lowest node a clkgen node at -0.15 V, every node finite | clkgen's XGD2 XMNZ (NMOS of the d-phase gate's output inverter) | no |
+| startup, fs_cold, slow ramp | 345.17 us | 1.04 V | hold high, reference starting (pgp 0.98 V), lowest node a clkgen node at -0.22 V within the last 2 us, every node finite | clkgen's XGD2 XMPB (PMOS of the d-phase NAND) | no |
+| startup, ss_cold_bcs, slow ramp | 500.05 us | 1.50 V | hold high, reference starting (pgp 1.10 V), lowest node a clkgen node at -0.27 V within the last 2 us, every node finite | iref's XDR, the start-up diode | no |
+| stab, fs at 3.0 V, 27 C power-up of bw_drift (fs_cold and fs_hot) | in the transient operating point | ramping | not recorded by ngspice | core's extracted X225, a demodulator PMOS (lb to qa, gate d2b) | not known |
+| stab, ff at 3.0 V with wcs, 27 C power-up of bw_drift (ff_hot_wcs) | in the transient operating point | ramping | not recorded by ngspice | core's extracted X135, an input-chopper NMOS finger (inn to ip, gate p2, held off) | not known |
+
+The state of the start-up runs was read from a copy of each deck that runs the slow ramp alone and
+writes every node, which stops at the same time. ngspice keeps nothing of a transient operating
+point, so the state of the two stab stops was not read. Each stopped run was rerun with another
+step, and doc/crossings.md gives those figures.
+
+## The release figure took in the opening of the input short
+Cause: the release benches took the first whole chop period after hold fell, but holdi, which opens
+the input short and the output clamps, reaches 10 % of VDD 2.4 to 7.8 us after hold. When that
+period began before holdi had fallen, it held the first half period of the chopped 10 mV step
+alone, so its mean was a fraction of the step and not charge on Cin: 3.24 mV at ss_cold_36 with the
+bridge at 0.3 V, where the next period read 0.75 mV (`make crossings` on 0abb8b8).
+Fix: release ends when holdi has fallen to 10 % of VDD, in the release bench and in post_startup,
+with a known-answer test of a window that straddles the short's opening. The same run then reads
+0.75 mV. At fs_hot with the bridge at VDD - 0.3 V the first whole period begins 0.5 us after the
+short opens, while the loop is still settling the step, and reads 1.21 mV (0.71 mV in the next
+period). That miss is listed in signoff/pending.
