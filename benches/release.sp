@@ -1,4 +1,4 @@
-* release - virtual nodes after the power-up switch opens with 10 mV on the bridge at either end of the
+* release - virtual nodes after the input short opens with 10 mV on the bridge at either end of the
 * input common-mode range, 1 us supply ramp, clock running (row release_signal_cm)
 .include cells/ccia.spice
 * cmpos=0 puts the bridge at 0.3 V, cmpos=1 at vdd - 0.3 V

@@ -3,15 +3,17 @@ Design review
 
 The review table of ccia. R1-R16 were found by reading the plan before any circuit existed, S1-S4
 by a second reading of the plan and the specification, R17-R22 and R28-R29 in the first transistor
-cut, R23-R27 by reading the layout and model plan, and L1 in the first extraction of the drawn core.
-Each row gives the failing case, its severity, the fix or the reason for none, the test or run that
-covers it, and its state today.
+cut, R23-R27 by reading the layout and model plan, L1 in the first extraction of the drawn core, and
+R30-R35 in a clean-clone run, reruns and crossings of the drawn core. Each row gives the failing
+case, its severity, the fix or the reason for none, the test or run that covers it, and its state
+today.
 
 "CI run" is the clean-clone run of ``.ci/run`` at commit c3adae7 (2026-12-25), on the extracted
-core with the other blocks as schematics, and "run of 497ee8f" the whole sign-off run of that commit
-named in the README. "Study" is a run made once outside CI with ``signoff sim`` on
-the schematic (2026-12-25); its deck or cell copy was a scratch copy and is not kept, so the row
-says what was changed and what it read.
+core with the other blocks as schematics, "run of 497ee8f" the whole sign-off run of that commit,
+and "final CI run" the clean-clone run of e2d9ad9 named in the README. "Study" is a run made once
+outside CI with ``signoff sim`` on the schematic (2026-12-25); its deck or cell copy was a scratch
+copy and is not kept, so the row says what was changed and what it read. The rows up to L1 keep the
+figures of the run they name.
 
 .. list-table::
    :header-rows: 1
@@ -302,33 +304,38 @@ says what was changed and what it read.
        another step standing in: a project row at that corner, or for a mismatch die a rerun by
        ``signoff sim``.
      - Final CI run; doc/failures.md ("Runs that ngspice stopped, trapped").
-     - Fixed: in the final CI run the stab runs at tt, the slow ramps and die 9 of offset_ss_36
-       complete, and every locked row has a figure at every corner. The one run that stops, trim
-       die 3 at tt (code 24, 197.17 us), is trapped to iref's XPD, which the circuit does not
-       explain. It reads +0.401 % with 45 ns steps, and its row stays in signoff/pending under
-       'tool:'.
+     - Partly fixed: in the final CI run the stab runs at tt, the slow ramps and die 9 of
+       offset_ss_36 complete, and every locked row has a figure at every corner. The one run that
+       stops, trim die 3 at tt (code 24, 197.17 us), is trapped to iref's XPD, which the circuit
+       does not explain. It reads +0.401 % with 45 ns steps, and its row stays in signoff/pending
+       under 'tool:'. Each ac and noise analysis still repeats the transient power-up at the same
+       operating point (five a stab run, four an ic run), which signoff/pending lists.
    * - R31
      - The spec check's runs add up to 19,048 run-seconds, and the CI took 44-60 min.
      - moderate
      - Power-ups of 400 us in place of 600 us, one 27 C reference a stab run only where bw_drift
        needs it, 25 points a decade in the stab sweeps, 50 ns start-up steps, shorter start-up,
        trim and release records, release_vg on the corner runs. Settling of 110 us in place of
-       140 us was tried and not taken (6 of 48 dies at ss_cold still moved 1.4-1.6 uV).
+       140 us was tried and not taken (6 of the 24 dies at ss_cold still moved 1.4-1.6 uV).
      - Final CI run; doc/ci-time.md.
-     - Fixed: see doc/ci-time.md for the run-seconds of the final CI run and its wall time.
+     - Open: 14,357 run-seconds in the final CI run, 24.6 % below 19,048 and 71 run-seconds short
+       of a quarter; the spec check's wall time fell by 25.3 % and the whole ``.ci/run`` took 35 min
+       4 s. The repeated power-ups of R30 are the next cut (doc/ci-time.md, signoff/pending).
    * - R32
      - doc/crossings.md described an earlier tree, and its start-up run at sf_cold had stopped.
      - moderate
      - ``make crossings`` run again on the tree of the final CI run, stops handled as under R30.
      - make crossings (doc/crossings.md).
-     - Fixed: doc/crossings.md names the commit and gives every figure.
+     - Done: ``make crossings`` on 734a75b, whose netlists and benches are those of the final CI
+       run; five stopped runs were trapped and rerun with another step, and three release figures
+       above 1 mV at fs_hot and ss_cold_bcs stand in signoff/pending (doc/crossings.md).
    * - R33
      - At ss, 3.0 V, 125 C with res, cap and hbt wcs the slow ramp read 1.21 mV for
        release_signal against its 1 mV bound.
      - moderate
      - The transmission-gate input short of R34; the corner joins the crossings as ss_hot_wcs.
      - Start-up and release benches at ss_hot_wcs (make crossings).
-     - Fixed: release_signal reads 0.74 mV there and release_signal_cm 0.58-0.79 mV
+     - Fixed: release_signal reads 0.73 mV there and release_signal_cm 0.58-0.79 mV
        (doc/crossings.md).
    * - R34
      - The NMOS-only input short does not conduct at an input common mode of VDD - 0.3 V, so
@@ -336,8 +343,9 @@ says what was changed and what it read.
      - serious
      - The short is a transmission gate (PMOS halves gated by holdi inverted at the top level).
      - Row release_signal_cm (release bench, 10 mV at 0.3 V and VDD - 0.3 V, every corner).
-     - Fixed: 0.61-0.94 mV in the first chop period after release and 0.21-0.51 mV in the
-       second (final CI run).
+     - Fixed at tt, ss_cold and ff_hot: 0.51-0.94 mV in the first whole chop period after the
+       short opens and 0.21-0.47 mV in the second (final CI run); at fs_hot with the bridge at
+       VDD - 0.3 V the crossings read 1.21 mV (signoff/pending).
    * - R35
      - ``make sim`` fails as a fresh clone's first command, because it does not draw core.
      - moderate

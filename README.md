@@ -25,63 +25,68 @@ is Cin/Cfb down to DC.
 
 ## Results
 
-Every figure below comes from one run: the clean-clone run of `.ci/run` at commit 7c1ceac on
-2026-12-25 with an empty HOME (`signoff run`, whole, on signoff/ccia.toml and signoff/core.toml),
-which took 43 min 54 s on 8 cores. Its netlists are those of 497ee8f, and a whole `signoff run` of
-497ee8f in the working tree printed the same tables. core is simulated from the netlist extracted
-from its drawn layout (capacitance only); iref, clkgen and ota2 are schematics, which is what signoff's
-words "on the schematic" refer to in its own table. No figure comes from a model. "Worst" is the
-worst figure over the corners tt, ss_cold and ff_hot, the listed conditions and the mismatch dies of
-the row; a 3 sigma entry is the absolute mean plus three standard deviations over the dies.
+Every figure below comes from one run: the clean-clone run of `.ci/run` at commit e2d9ad9 on
+2026-12-26 with an empty HOME (`signoff run`, whole, on signoff/ccia.toml and signoff/core.toml),
+which took 35 min 4 s on 8 cores. core is simulated from the netlist extracted from its drawn
+layout (capacitance only); iref, clkgen and ota2 are schematics, which is what signoff's words "on
+the schematic" refer to in its own table. No figure comes from a model. "Worst" is the worst figure
+over the corners tt, ss_cold and ff_hot, the listed conditions and the mismatch dies of the row; a
+3 sigma entry is the absolute mean plus three standard deviations over the dies.
 
 ccia's last line was SIGNOFF OPEN: every row that failed stands in signoff/pending, and the faults
-check caught all four planted faults (function_tt 33.93 dB with Cfb doubled, fold_glitch 647 mV
+check caught all four planted faults (function_tt 33.93 dB with Cfb doubled, fold_glitch 650 mV
 with break-before-make demodulator phases, wake_iref 0 uA with the start-up injectors off, rule_lub
 70 um with the ties beside the NMOS sinks and cascodes left out). core's last line was SIGNOFF PASS: zero DRC
-errors, an LVS match, extraction and its noise row. Nothing of ccia is signed off. Ten rows read
-"not measured" because ngspice stopped some of their runs: a NaN from the kit's MOS model enters the
-solution and nothing recovers it (doc/failures.md). The stab run at tt, the start-up bench's slow
-ramp at tt and ss_cold, one trim die and one die of offset_ss_36 stopped; the figures of the other
-runs are given beside them, and for the start-up rows also those of the fast ramps that the stopped
-runs finished first.
+errors, an LVS match, extraction and its noise row. Nothing of ccia is signed off. Two rows are
+open. model_ripple waits for the model, and iref_trim_mismatch lacks one of its 36 dies, because
+ngspice stopped that die (doc/failures.md). The same die with 45 ns in place of 50 ns steps reads
++0.401 %, from `signoff sim signoff/ccia.toml trim --corner tt --samples 3 --at tstep=45n`.
 
 | row | limit | worst | where | least .. greatest | state |
 |---|---|---|---|---|---|
-| offset | at least -25, at most 25 uV | -6.8249 uV | ff_hot, 3sigma of 12 samples | -6.8249 .. 6.6368 | met |
-| gain | at least 39.5, at most 40.5 dB | 39.952 dB | ss_cold | 39.952 .. 39.959 | met |
-| noise | at most 40 nV/rtHz | 25.549 nV/rtHz | ff_hot | 19.927 .. 25.549 | met |
+| offset | at least -25, at most 25 uV | -6.8219 uV | ff_hot, 3sigma of 12 samples | -6.8219 .. 6.6396 | met |
+| gain | at least 39.5, at most 40.5 dB | 39.951 dB | ss_cold | 39.951 .. 39.959 | met |
+| noise | at most 40 nV/rtHz | 25.549 nV/rtHz | ff_hot | 19.926 .. 25.549 | met |
 | iref_trim | at least -5, at most 5 % | -0.7102 % | ff_hot temp=27 | -0.7102 .. 0.586 | met |
-| ic_drift | at most 15 % | 5.0482 % | ff_hot temp=125 | 2.3031 .. 5.0482 | met |
-| cmrr | at least 90 dB | 123.93 dB | ff_hot sample 12 | 123.93 .. 189.06 | met |
+| ic_drift | at most 15 % | 5.0483 % | ff_hot temp=125 | 2.303 .. 5.0483 | met |
+| cmrr | at least 90 dB | 123.34 dB | tt sample 1 | 123.34 .. 161.64 | met |
 | supply | at most 300 uA | 103.5 uA | tt | 103.5 .. 103.5 | met |
-| offset_stretch | at least -5, at most 5 uV | -6.8249 uV | ff_hot, 3sigma of 12 samples | -6.8249 .. 6.6368 | missed on the schematic (stretch) |
-| ic_drift_stretch | at most 8 % | 5.0482 % | ff_hot temp=125 | 2.3031 .. 5.0482 | met (stretch) |
+| offset_stretch | at least -5, at most 5 uV | -6.8219 uV | ff_hot, 3sigma of 12 samples | -6.8219 .. 6.6396 | missed (stretch) |
+| ic_drift_stretch | at most 8 % | 5.0483 % | ff_hot temp=125 | 2.303 .. 5.0483 | met (stretch) |
 | function_tt | at least 39.5, at most 40.5 dB | 39.957 dB | tt | 39.957 .. 39.957 | met |
-| function | at least 39.5, at most 40.5 dB | 39.953 dB | ss_cold | 39.953 .. 39.959 | met |
-| pm_loop | at least 45 deg | 94.989 deg | ff_hot | 94.989 .. 95.196 (tt stopped) | not measured at tt (pending) |
-| pm_cmfb1 | at least 45 deg | 126.27 deg | ss_cold | 126.27 .. 126.66 (tt stopped) | not measured at tt (pending) |
-| pm_cmfb2 | at least 45 deg | 139.63 deg | ff_hot | 139.63 .. 140.99 (tt stopped) | not measured at tt (pending) |
-| pm_ref | at least 45 deg | 66.148 deg | ff_hot | 66.148 .. 70.041 (tt stopped) | not measured at tt (pending) |
-| startup_iref | at least 5 uA | 15.128 uA | ff_hot | slow ramp stopped at tt and ss_cold; their fast ramps 10.018 and 6.3241 | not measured at tt and ss_cold (pending) |
-| startup_time | at most 500 us | 224.1 us | ff_hot | slow ramp stopped at tt and ss_cold; their fast ramps 254.1 and 294.1 | not measured at tt and ss_cold (pending) |
+| function | at least 39.5, at most 40.5 dB | 39.952 dB | ss_cold | 39.952 .. 39.959 | met |
+| pm_loop | at least 45 deg | 94.991 deg | ff_hot | 94.991 .. 95.487 | met |
+| pm_cmfb1 | at least 45 deg | 126.3 deg | ss_cold | 126.3 .. 126.67 | met |
+| pm_cmfb2 | at least 45 deg | 139.61 deg | ff_hot | 139.61 .. 141.5 | met |
+| pm_ref | at least 45 deg | 66.136 deg | ff_hot | 66.136 .. 70.039 | met |
+| startup_iref | at least 5 uA | 6.3241 uA | ss_cold | 6.3241 .. 15.128 | met |
+| startup_time | at most 500 us | 294.1 us | ss_cold | 224.1 .. 294.1 | met |
 | model_ripple | at least -20, at most 20 % | - | - | - | not built (pending) |
 | rule_lub | at most 20 um | 9 um | tt | 9 .. 9 | met |
 | rule_wide_space | at least 0 um | 0.16 um | tt | 0.16 .. 0.16 | met |
 | **project rows** | | | | | |
-| offset_duty_lo | at least -25, at most 25 uV | 2.8356 uV | tt sample 1 | -1.0238 .. 2.8356 | met |
-| offset_duty_hi | at least -25, at most 25 uV | -4.6197 uV | tt sample 1 | -4.6197 .. 2.8318 | met |
-| offset_ss_36 | at least -25, at most 25 uV | 5.78 uV (3 sigma about the mean, 11 dies) | ss_cold vdd=3.6 | -5.197 .. 2.048 (sample 9 stopped) | not measured: one run stopped (pending) |
-| release_vg | at least -1, at most 1 mV | 0.03172 mV | tt cmpoints=0 full=0 temp=-55 | 0.03025 .. 0.03172 | met |
-| release_signal | at most 1 mV | 0.6262 mV | ff_hot | slow ramp stopped at tt and ss_cold; their fast ramps 0.7578 and 0.6968 | not measured at tt and ss_cold (pending) |
-| iref_trim_mismatch | at least -5, at most 5 % | -1.3899 % | ss_cold temp=27 sample 3 | -1.3899 .. 1.085 (35 of 36 dies) | not measured: tt sample 3 stopped (pending) |
-| bw_drift | at least -25, at most 25 % | -6.75 % | ss_cold temp=-55 | -6.75 .. 2.21 (tt stopped) | not measured at tt (pending) |
-| pm_ref_code0 | at least 45 deg | 62.957 deg | ff_hot code4=0 | 62.957 .. 67.086 | met |
-| pm_ref_code31 | at least 45 deg | 68.588 deg | ff_hot code0=1 code1=1 code2=1 code3=1 code4=1 | 68.588 .. 72.043 | met |
-| fold_glitch | at most 150 mV | 87.349 mV | ff_hot | 55.406 .. 87.349 | met |
+| offset_duty_lo | at least -25, at most 25 uV | 2.6577 uV | tt sample 1 | -0.88936 .. 2.6577 | met |
+| offset_duty_hi | at least -25, at most 25 uV | -4.3229 uV | tt sample 1 | -4.3229 .. 2.7944 | met |
+| offset_ss_36 | at least -25, at most 25 uV | -5.528 uV | ss_cold vdd=3.6, 3sigma of 12 samples | -5.528 .. 5.0404 | met |
+| release_vg | at least -1, at most 1 mV | 0.044849 mV | ff_hot | 0.024818 .. 0.044849 | met |
+| release_signal | at most 1 mV | 0.8103 mV | tt | 0.6692 .. 0.8103 | met |
+| release_signal_cm | at most 1 mV | 0.93994 mV | tt cmpos=0 | 0.51044 .. 0.93994 | met |
+| iref_trim_mismatch | at least -5, at most 5 % | -1.3899 % (35 dies) | ss_cold temp=27 sample 3 | -1.3899 .. 1.085; tt die 3 rerun with 45 ns steps +0.401 | not measured: one die stopped (pending, tool:) |
+| bw_drift | at least -25, at most 25 % | -6.743 % | ss_cold ref27=1 temp=-55 | -6.743 .. 2.234 | met |
+| pm_ref_code0 | at least 45 deg | 62.934 deg | ff_hot code4=0 | 62.934 .. 67.075 | met |
+| pm_ref_code31 | at least 45 deg | 68.584 deg | ff_hot code0=1 code1=1 code2=1 code3=1 code4=1 | 68.584 .. 72.028 | met |
+| fold_glitch | at most 150 mV | 87.453 mV | ff_hot | 55.418 .. 87.453 | met |
 | wake_iref | at least 5 uA | 6.3227 uA | ss_cold | 6.3227 .. 15.126 | met |
 | rppd_noise | at least -2, at most 2 % | 0.94608 % | ss_cold | 0.43897 .. 0.94608 | met |
 | **core** | | | | | |
-| noise_core | at most 40 nV/rtHz | 25.549 nV/rtHz | ff_hot | 19.927 .. 25.549 | met (extracted core) |
+| noise_core | at most 40 nV/rtHz | 25.549 nV/rtHz | ff_hot | 19.926 .. 25.549 | met (extracted core) |
+
+The release rows read the virtual-node differential in the first whole chop period after holdi has
+opened the input short. With 10 mV on the bridge that mean is mostly the loop settling the step
+that reaches Cin at that moment, and the next period reads about half of it. Nine more corners
+were run outside CI (doc/crossings.md). There, release_signal reads 1.14 mV at fs_hot and 1.01 mV
+at ss_cold_bcs, and release_signal_cm 1.21 mV at fs_hot with the bridge at VDD - 0.3 V, against the
+project's 1 mV bound, and signoff/pending lists them.
 
 ## Pins
 
@@ -167,16 +172,18 @@ targets: `make layout` draws build/gds/core.gds, `make crossings` runs each bloc
 at nine more corners (doc/crossings.md), and `make gain-full` fits the gain over a whole 100 Hz
 period.
 
-Every chopping bench powers the chip up in ngspice's transient operating point (a 450 us ramp with
+Every chopping bench powers the chip up in ngspice's transient operating point (a 400 us ramp with
 the clock held, benches/powerup.inc), because Newton does not converge on the bias element
 (doc/failures.md). Each run fails if the power-up switch is still closed. The dc and duty benches
-take a figure only once it has settled: each point settles for 110 us and is then read over two
+take a figure only once it has settled: each point settles for 140 us and is then read over two
 windows of two chop periods, and a run whose two windows differ by more than 1 uV at the input
 fails. Now and then ngspice stops a run, because the kit's MOS model takes the square root of a
 slightly negative number at some bias points and ngspice cannot leave the NaN again
-(doc/failures.md). Such a run is void. Its row stays in signoff/pending with a reason that starts
-with 'tool:', and a project row with the same bench, limit and corner but another power-up or time
-step stands in for it.
+(doc/failures.md). Such a run is void, and its row stays in signoff/pending with a reason that
+starts with 'tool:'. A stopped corner run gets a project row with the same bench, limit and corner
+but another power-up or time step, and a stopped mismatch die is rerun alone with another step and
+recorded in doc/failures.md. In the final CI run only one trim die stopped, so no stand-in row is
+needed.
 
 ## Production trim
 

@@ -2,7 +2,7 @@
 
 The sign-off holds every row at three corners: tt, ss_cold (ss, 3.0 V, -55 C, res, cap and hbt wcs)
 and ff_hot (ff, 3.6 V, 125 C, res, cap and hbt bcs). Each of them puts the slow or fast effects on
-one side. The crossings are eight more corners at which two effects meet that the sign-off corners
+one side. The crossings are nine more corners at which two effects meet that the sign-off corners
 keep apart: supply against temperature, a skewed MOS process, and passive and HBT corners opposite
 to the MOS corner. They are defined in crossings/ccia.toml, which includes signoff/ccia.toml and
 adds only corners, and they are run outside CI.
@@ -17,69 +17,58 @@ adds only corners, and they are run outside CI.
 | fs_hot | fs | 3.0 V | 125 C | typical |
 | ss_cold_bcs | ss | 3.0 V | -55 C | bcs |
 | ff_hot_wcs | ff | 3.0 V | 125 C | wcs |
+| ss_hot_wcs | ss | 3.0 V | 125 C | wcs |
 
-`make crossings` runs the shortest bench of each block (trim, glitch, noise, stab and startup, and
-dc at zero input with `--at full=0`) once at each crossing through `signoff sim`, with no mismatch
-samples (`--samples 0`), so the rows that need samples (offset, cmrr, iref_trim_mismatch and the
-duty rows) are left out. A row that carries an `at` list is run at each of its points, so the stab
-bench runs five times a corner and the trim bench runs at 27 C. `JOBS` sets the number of parallel
-runs. The result is printed figures and a table, not a sign-off verdict.
+`make crossings` runs the shortest bench of each block (trim, glitch, noise, stab, startup and
+release, and dc at zero input with `--at full=0`) once at each crossing through `signoff sim`, with
+no mismatch samples (`--samples 0`), so the rows that need samples (offset, cmrr,
+iref_trim_mismatch and the duty rows) are left out. A row that carries an `at` list is run at each
+of its points, so the stab bench runs five times a corner, the release bench twice and the trim
+bench at 27 C. `JOBS` sets the number of parallel runs. The result is printed figures and a table,
+not a sign-off verdict.
 
 ## Run
 
-The figures below come from one run made on 2026-12-25 from commit 340d7ab of the repository, with
-uncommitted changes, on three cores (`make layout`, then `make crossings JOBS=3`). The core is the
-netlist extracted from its drawn layout (LVS matched), while iref, clkgen and ota2 are schematics.
-The target's first `signoff sim` line exited non-zero because some of its runs failed, so make did
-not start the dc line, and that line was run on its own afterwards with exactly the Makefile's
-command. Later commits changed the benches and the layout, so the figures describe the tree of that
-run only. In particular, the dc figures below hold -10 to -13 uV of offset that the layout of that
-tree made on its own (a demodulator clock track beside one virtual node, doc/failures.md); with the
-committed layout the nominal die reads -0.29 to -0.45 uV at tt, ss_cold and ff_hot (`signoff sim
-signoff/ccia.toml dc --corner tt,ss_cold,ff_hot --samples 0 --at full=0`, extracted core). The
-crossings were not run again on the committed tree. Numbers are as signoff printed them, and a state is against the row's limit in the
+The figures below come from one run of `make crossings JOBS=8` on commit 734a75b on 2026-12-26,
+which took 23 min 40 s. Its netlists and benches are those of the final CI run (e2d9ad9, README),
+whose later commits change only signoff/pending and doc/. The core is the netlist extracted from its
+drawn layout (LVS matched), while iref, clkgen and ota2 are schematics. The target exits non-zero,
+because five runs stopped in ngspice and one row is missed. Each stopped run was trapped
+(doc/failures.md, "Runs that ngspice stopped, trapped") and run again with another step by
+`signoff sim`, and those figures are marked "rerun". A state is against the row's limit in the
 specification's table or in the project's rows.
 
 ## Trim (row iref_trim, -5 % to 5 % at 27 C)
 
 | corner | code | IMON | iref_err_pct | state |
 |---|---|---|---|---|
-| ss_cold_36 | 17 | 9.9031 uA | -0.9695 % | met |
+| ss_cold_36 | 17 | 9.9031 uA | -0.9694 % | met |
 | ff_hot_30 | 15 | 10.062 uA | 0.62 % | met |
-| sf_cold | - | - | - | run failed |
-| sf_hot | - | - | - | run failed |
+| sf_cold | 16 | 10.113 uA | 1.131 % | met |
+| sf_hot | 16 | 10.113 uA | 1.131 % | met |
 | fs_cold | 17 | 10.042 uA | 0.424 % | met |
 | fs_hot | 17 | 10.042 uA | 0.424 % | met |
 | ss_cold_bcs | 17 | 10.005 uA | 0.053 % | met |
 | ff_hot_wcs | 15 | 9.9101 uA | -0.8985 % | met |
+| ss_hot_wcs | 18 | 10.059 uA | 0.586 % | met |
 
-Because the row sets 27 C, sf_cold and sf_hot are the same run, as are fs_cold and fs_hot.
+Because the row sets 27 C, the cold and hot corners of one process and supply are the same run.
 
-## Glitch (row fold_glitch, at most 150 mV)
+## Glitch and noise (rows fold_glitch, at most 150 mV, and noise, at most 40 nV/rtHz)
 
-| corner | fold_glitch_mv | state |
-|---|---|---|
-| ss_cold_36 | - | run failed |
-| ff_hot_30 | 69.691 mV | met |
-| sf_cold | 57.673 mV | met |
-| sf_hot | 63.82 mV | met |
-| fs_cold | 61.22 mV | met |
-| fs_hot | 67.691 mV | met |
-| ss_cold_bcs | 55.969 mV | met |
-| ff_hot_wcs | 69.234 mV | met |
+| corner | fold_glitch_mv | vn_nv | state |
+|---|---|---|---|
+| ss_cold_36 | 72.504 mV | 19.603 nV/rtHz | met |
+| ff_hot_30 | 69.493 mV | 25.834 nV/rtHz | met |
+| sf_cold | 57.426 mV | 19.119 nV/rtHz | met |
+| sf_hot | 63.583 mV | 26.399 nV/rtHz | met |
+| fs_cold | 60.89 mV | 19.499 nV/rtHz | met |
+| fs_hot | 67.463 mV | 26.892 nV/rtHz | met |
+| ss_cold_bcs | 55.719 mV | 19.947 nV/rtHz | met |
+| ff_hot_wcs | 69.006 mV | 25.626 nV/rtHz | met |
+| ss_hot_wcs | 61.691 mV | 27.522 nV/rtHz | met |
 
-## Noise (row noise, at most 40 nV/rtHz)
-
-| corner | vn_nv | state |
-|---|---|---|
-| ss_cold_36 | 19.583 nV/rtHz | met |
-| ff_hot_30 | 25.801 nV/rtHz | met |
-| sf_cold | 19.097 nV/rtHz | met |
-| sf_hot | 26.37 nV/rtHz | met |
-| fs_cold | 19.476 nV/rtHz | met |
-| fs_hot | 26.862 nV/rtHz | met |
-| ss_cold_bcs | 19.922 nV/rtHz | met |
-| ff_hot_wcs | 25.6 nV/rtHz | met |
+The noise figure is an estimate from .noise with the choppers held, and includes the bridge.
 
 ## Stability (rows pm_*, at least 45 deg, and bw_drift, -25 % to 25 %)
 
@@ -88,67 +77,69 @@ bw_drift at -55 C and 125 C (the row's points) at each corner's process and supp
 
 | corner | pm_loop | pm_cmfb1 | pm_cmfb2 | pm_ref | pm_ref code 0 | pm_ref code 31 | bw_drift -55 C | bw_drift 125 C | state |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_36 | 95.615 | 125.34 | 138.96 | 70.052 | 67.096 | 72.052 | -6.413 % | run failed | margins met, bw_drift not measured |
-| ff_hot_30 | 94.699 | 127.93 | 139.1 | 66.142 | 62.918 | 68.597 | -6.409 % | 2.025 % | met |
-| sf_cold | 94.786 | 125.97 | 137.87 | 66.481 | 62.997 | 68.885 | -6.576 % | 2.15 % | met |
-| sf_hot | 95.174 | 137.83 | 138.22 | 70.85 | 68.163 | 72.942 | -6.576 % | 2.15 % | met |
-| fs_cold | 94.76 | 123.96 | 137.88 | 65.814 | 62.241 | 68.279 | -6.57 % | 2.114 % | met |
-| fs_hot | 95.233 | 132.01 | 139.1 | 70.275 | 67.549 | 72.332 | -6.57 % | 2.114 % | met |
-| ss_cold_bcs | 93.406 | 122.91 | 134.16 | 61.216 | 57.078 | 64.138 | -6.622 % | 1.854 % | met |
-| ff_hot_wcs | 96.99 | 132.82 | 138.9 | 74.059 | 71.543 | 76.366 | -6.559 % | 2.479 % | met |
+| ss_cold_36 | 95.603 | 125.35 | 139.05 | 70.046 | 67.09 | 72.037 | -6.417 % | 2.408 % | met |
+| ff_hot_30 | 94.677 | 127.95 | 139.08 | 66.126 | 62.892 | 68.596 | -6.401 % | 2.041 % | met |
+| sf_cold | 94.776 | 125.98 | 137.93 | 66.475 | 62.991 | 68.866 | -6.579 % | 2.156 % | met |
+| sf_hot | 95.158 | 137.84 | 138.21 | 70.839 | 68.159 | 72.931 | -6.579 % | 2.156 % | met |
+| fs_cold | 94.747 | 123.98 | 137.96 | 65.803 | 62.239 | 68.263 | -6.578 % (rerun) | 2.117 % (rerun) | met |
+| fs_hot | 95.216 | 132.02 | 139.08 | 70.261 | 67.542 | 72.323 | -6.578 % (rerun) | 2.117 % (rerun) | met |
+| ss_cold_bcs | 93.39 | 122.92 | 134.25 | 61.2 | 57.074 | 64.119 | -6.619 % | 1.88 % | met |
+| ff_hot_wcs | 96.975 | 132.84 | 138.88 | 74.044 | 71.532 | 76.363 | -6.554 % (rerun) | 2.493 % (rerun) | met |
+| ss_hot_wcs | 95.51 | 147.23 | 136.33 | 73.879 | 71.563 | 75.694 | -6.743 % | 2.217 % | met |
 
-## Start-up (rows startup_iref, at least 5 uA, and startup_time, at most 500 us)
+At fs (3.0 V) and at ff_hot_wcs the 27 C power-up of bw_drift stopped in ngspice's transient
+operating point. The bw_drift runs of fs_cold and fs_hot are the same runs, because the row sets the
+temperature. The reruns take 90 ns power-up steps (`signoff sim crossings/ccia.toml stab --corner
+fs_cold,ff_hot_wcs --samples 0 --at pustep=90n`).
 
-| corner | iref_min_ua | settle_us | state |
-|---|---|---|---|
-| ss_cold_36 | 6.3882 uA | 264.1 us | met |
-| ff_hot_30 | 14.967 uA | 224.1 us | met |
-| sf_cold | - | - | run failed |
-| sf_hot | 14.69 uA | 264.1 us | met |
-| fs_cold | - | - | run failed |
-| fs_hot | 14.24 uA | 264.1 us | met |
-| ss_cold_bcs | 6.4372 uA | 234.1 us | met |
-| ff_hot_wcs | 14.799 uA | 294.1 us | met |
+## Start-up and release (rows startup_iref, at least 5 uA, startup_time, at most 500 us, release_signal and release_signal_cm, at most 1 mV)
 
-At every corner that ran, the worst settling is the fast ramp, and the start-up script also reported
-that the virtual nodes never settle within 1 mV after the fast ramp's release (last chop-period mean
-7.2 mV to 8.3 mV), so release_vg_mv was not printed. No row holds that figure.
+release_signal is the worse of the fast and slow ramps at mid-rail. release_signal_cm is the
+release bench's first whole chop period after the input short opens with the bridge at 0.3 V
+(cmpos 0) and at VDD - 0.3 V (cmpos 1), and the second period is given beside it.
+
+| corner | iref_min_ua | settle_us | release_signal | release_signal_cm, cmpos 0 | cmpos 1 | state |
+|---|---|---|---|---|---|---|
+| ss_cold_36 | 6.3882 (rerun) | 264.1 (rerun) | 0.6898 mV (rerun) | 0.753 mV, then 0.454 | 0.767 mV, then 0.508 | met |
+| ff_hot_30 | 14.967 | 224.1 | 0.8335 mV | 0.963 mV, then 0.408 | 0.777 mV, then 0.272 | met |
+| sf_cold | 6.646 | 254.1 | 0.7918 mV | 0.932 mV, then 0.480 | 0.747 mV, then 0.345 | met |
+| sf_hot | 14.69 | 264.1 | 0.6728 mV | 0.632 mV, then 0.340 | 0.704 mV, then 0.432 | met |
+| fs_cold | 6.4627 (rerun) | 254.1 (rerun) | 0.6072 mV (rerun) | 0.627 mV, then 0.354 | 0.678 mV, then 0.434 | met |
+| fs_hot | 14.24 | 274.1 | 1.1368 mV | 0.602 mV, then 0.332 | 1.214 mV, then 0.707 | release_signal and release_signal_cm missed |
+| ss_cold_bcs | 6.4372 (rerun) | 234.1 (rerun) | 1.0091 mV (rerun) | 0.969 mV, then 0.474 | 0.739 mV, then 0.299 | release_signal missed |
+| ff_hot_wcs | 14.799 | 294.1 | 0.9755 mV | 0.685 mV, then 0.388 | 0.736 mV, then 0.462 | met |
+| ss_hot_wcs | 13.986 | 314.1 | 0.7331 mV | 0.789 mV, then 0.411 | 0.583 mV, then 0.230 | met |
+
+The slow ramp stopped at ss_cold_36, fs_cold and ss_cold_bcs with VDD between 1.0 V and 1.5 V, hold
+high and the reference still starting. The reruns take 45 ns steps in place of 50 ns (`signoff sim
+crossings/ccia.toml startup --corner ss_cold_36,fs_cold,ss_cold_bcs --samples 0 --at tmax=45n`).
+At fs_cold the slow ramp stopped again with 45 ns steps (at 485.05 us), and completed with 40 ns
+(`--at tmax=40n`).
+
+ss_hot_wcs is the corner of R33 in doc/design_review.rst, where the NMOS-only input short left
+1.21 mV. The misses at fs_hot and ss_cold_bcs are the loop settling the 10 mV step that reaches Cin
+when the short opens: the first whole chop period after release can begin within a microsecond of
+the opening, and the next period reads about 0.7 mV. Charge left on Cin would stay for
+milliseconds instead. Both misses stand in signoff/pending.
 
 ## DC at zero input
 
-The dc bench at zero input prints the offset of the nominal die (no mismatch) at mid-rail and its
-CMRR from two common modes 1 V apart. The rows offset and cmrr are judged on 12 mismatch samples
-(3 sigma for offset), so they were left out, and each figure below is only set beside its row's
-limit (-25 uV to 25 uV, at least 90 dB). The rows function and function_tt need the +-10 mV
-points, which `full=0` leaves out, so signoff reports them as not measured at every crossing.
+The dc bench at zero input prints the offset of the nominal die (no mismatch) at mid-rail, at the
+common mode 0.5 V below and 0.5 V above, and its CMRR from the two outer points, which lie 1 V
+apart. The rows offset and cmrr are judged on 12 mismatch samples (3 sigma for offset), so they
+were left out, and each figure below is only set beside its row's limit (-25 uV to 25 uV, at least
+90 dB). The rows function and function_tt need the +-10 mV points, which `full=0` leaves out, so
+signoff reports them as not measured at every crossing. release_vg (at most 1 mV) is the
+virtual-node differential in the first chop period after a power-up with the clock held.
 
-| corner | vos_uv | cmrr_db | state |
-|---|---|---|---|
-| ss_cold_36 | -12.573 uV | 144.69 dB | within both limits |
-| ff_hot_30 | -12.632 uV | 139.77 dB | within both limits |
-| sf_cold | -11.431 uV | 146.62 dB | within both limits |
-| sf_hot | -11.288 uV | 169.79 dB | within both limits |
-| fs_cold | -11.578 uV | 146.1 dB | within both limits |
-| fs_hot | -11.288 uV | 133.91 dB | within both limits |
-| ss_cold_bcs | -12.764 uV | 138.26 dB | within both limits |
-| ff_hot_wcs | -10.388 uV | 151.23 dB | within both limits |
-
-## Failures and misses
-
-No figure that was measured missed its row. Six of the 80 runs failed, and in each of them ngspice
-stopped at the gate node of the reference's PTAT core (pgp in iref), so none of them ended in a
-missed margin. The trim bench's true DC operating point at code 24 did not converge at sf (sf_cold
-and sf_hot, one run at 27 C). Newton, gmin stepping, source stepping and the transient operating
-point all failed (`Error: Transient op failed, timestep too small`, then
-`doAnalyses: OP:  Timestep too small; trouble with node "xref.pgp"`), so iref_trim has no value
-there, although code 8 gave 8.3540 uA. The start-up bench's slow (1 ms) ramp stopped at sf_cold
-(`doAnalyses: TRAN:  Timestep too small; time = 0.000350136, timestep = 2.5e-20: trouble with node "xdut.xiref.pgp"`)
-and at fs_cold (time = 0.000340183, the same node), with VDD near 1.05 V and 1.02 V and IMON only
-beginning to flow, so startup_iref and startup_time are not measured at those two corners. At
-ss_cold_36 the transient operating point of the power-up failed twice at the same node, in the stab
-run at 125 C (`doAnalyses: OP:  Timestep too small; trouble with node "xiref.pgp"`), which leaves
-bw_drift unmeasured there, and in the glitch run
-(`doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xdut.xiref.pgp"`),
-which leaves fold_glitch unmeasured there. The other runs at the same corners converged. These runs
-do not show whether the reference fails to start or ngspice fails to follow it, and that was not
-examined further.
+| corner | vos_uv | vos_lo_uv | vos_hi_uv | cmrr_db | release_vg | state |
+|---|---|---|---|---|---|---|
+| ss_cold_36 | -0.37858 | -0.23563 | -0.36626 | 137.68 | 0.0298 mV | within the limits |
+| ff_hot_30 | -0.16077 | 0.045368 | -0.074781 | 138.41 | 0.0355 mV | within the limits |
+| sf_cold | -0.32256 | -0.2768 | -0.21947 | 144.83 | 0.0274 mV | within the limits |
+| sf_hot | 0.010792 | 0.10836 | 0.16192 | 145.42 | 0.0279 mV | within the limits |
+| fs_cold | -0.3789 | -0.21777 | -0.26488 | 146.54 | 0.0273 mV | within the limits |
+| fs_hot | 0.030364 | 0.1588 | 0.12276 | 148.87 | 0.0273 mV | within the limits |
+| ss_cold_bcs | -0.39497 | -0.28188 | -0.2243 | 144.79 | 0.0318 mV | within the limits |
+| ff_hot_wcs | -0.040541 | 0.10654 | -0.014046 | 138.37 | 0.0249 mV | within the limits |
+| ss_hot_wcs | 0.10496 | 0.24087 | 0.25831 | 155.17 | 0.0253 mV | within the limits |

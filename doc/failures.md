@@ -251,8 +251,9 @@ reltol = 1e-4 and read the same margins within 0.002 deg.
 Fix: no bench powers up twice at one operating point. The stab bench takes its 27 C reference only
 where bw_drift asks for it (ref27 = 1), and from its first power-up at a 27 C corner, and the ic
 bench does the same. Every power-up now ends at 400 us, and the start-up bench steps at most 50 ns.
-In the whole `signoff run signoff/ccia.toml` of 9aef24a in the working tree, the stab runs at tt,
-the slow ramps at tt and ss_cold and die 9 of offset_ss_36 completed. One run stopped there:
+In the final CI run (the clean-clone run of e2d9ad9 named in the README), as in the whole
+`signoff run signoff/ccia.toml` of 9aef24a before it, the stab runs at tt, the slow ramps at tt and
+ss_cold and die 9 of offset_ss_36 completed. One run stopped in both:
 
 | run | stop | VDD | state at the last accepted point | first device (nantrap) | explained by the circuit |
 |---|---|---|---|---|---|
@@ -274,7 +275,9 @@ a 'tool:' reason. The crossings stopped five more runs, all outside CI (doc/cros
 The state of the start-up runs was read from a copy of each deck that runs the slow ramp alone and
 writes every node, which stops at the same time. ngspice keeps nothing of a transient operating
 point, so the state of the two stab stops was not read. Each stopped run was rerun with another
-step, and doc/crossings.md gives those figures.
+step (45 ns in place of 50 ns for the start-up runs, 90 ns in place of 100 ns for the power-ups of
+stab), and doc/crossings.md gives those figures. fs_cold stopped again with 45 ns steps, at
+485.05 us, and completed with 40 ns.
 
 ## The release figure took in the opening of the input short
 Cause: the release benches took the first whole chop period after hold fell, but holdi, which opens
@@ -284,6 +287,8 @@ alone, so its mean was a fraction of the step and not charge on Cin: 3.24 mV at 
 bridge at 0.3 V, where the next period read 0.75 mV (`make crossings` on 0abb8b8).
 Fix: release ends when holdi has fallen to 10 % of VDD, in the release bench and in post_startup,
 with a known-answer test of a window that straddles the short's opening. The same run then reads
-0.75 mV. At fs_hot with the bridge at VDD - 0.3 V the first whole period begins 0.5 us after the
-short opens, while the loop is still settling the step, and reads 1.21 mV (0.71 mV in the next
-period). That miss is listed in signoff/pending.
+0.75 mV. Three crossings still miss the 1 mV bound, because the first whole period can begin within a
+microsecond of the opening, while the loop is still settling the step: release_signal_cm at fs_hot
+with the bridge at VDD - 0.3 V reads 1.21 mV (0.71 mV in the next period), and release_signal reads
+1.14 mV at fs_hot and 1.01 mV at ss_cold_bcs (doc/crossings.md). These misses are listed in
+signoff/pending.
