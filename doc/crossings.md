@@ -30,8 +30,9 @@ not a sign-off verdict.
 ## Run
 
 The figures below come from one run of `make crossings JOBS=8` on commit 734a75b on 2026-12-26,
-which took 23 min 40 s. Its netlists and benches are those of the final CI run (e2d9ad9, README),
-whose later commits change only signoff/pending and doc/. The core is the netlist extracted from its
+which took 23 min 40 s. Its netlists and benches are those of the final CI run (e2d9ad9, README):
+the commits after 734a75b change signoff/pending, the documents and the title line of
+benches/release.sp. The core is the netlist extracted from its
 drawn layout (LVS matched), while iref, clkgen and ota2 are schematics. The target exits non-zero,
 because five runs stopped in ngspice and one row is missed. Each stopped run was trapped
 (doc/failures.md, "Runs that ngspice stopped, trapped") and run again with another step by
