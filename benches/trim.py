@@ -76,8 +76,8 @@ def tstep():
 def imon_at(code, folder, header, netlist):
     """IMON in A at one code, at the end of a supply ramp."""
     deck = folder / f"trim_code{code:02d}.sp"
-    deck.write_text(DECK.format(code=code, header=header, netlist=netlist, bits=bits(code), tstep=tstep(),
-                                pin_v=IMON_PIN_V))
+    deck.write_text(DECK.format(code=code, header=header, netlist=netlist, bits=bits(code),
+                                tstep=tstep(), pin_v=IMON_PIN_V))
     log = folder / f"trim_code{code:02d}.log"
     p = subprocess.run([os.environ.get("NGSPICE", "ngspice"), "-b", deck.name], cwd=folder,
                        capture_output=True, text=True)

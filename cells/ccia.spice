@@ -18,7 +18,7 @@ Xota2 o1p o1n outp outn vref1 isrc3 cmfb2 cmfb2 vdd vss ota2
 * nmos 2 x 100u/0.45u: about 50 Ohm at mid-rail and ss_cold, a fortieth of the bridge's 2 kOhm
 XSIa inp holdi inn vss sg13_hv_nmos w=100u l=0.45u ng=10
 XSIb inn holdi inp vss sg13_hv_nmos w=100u l=0.45u ng=10
-* pmos 2 x 100u/0.45u: the nmos's resistance at the other end of the common-mode range
+* pmos 2 x 100u/0.45u: 25-50 Ohm at vdd - 0.3 V, against 6-12 Ohm for the nmos at 0.3 V (release bench)
 XSIc inp holdib inn vdd sg13_hv_pmos w=100u l=0.45u ng=10
 XSId inn holdib inp vdd sg13_hv_pmos w=100u l=0.45u ng=10
 XHIp holdib holdi vdd vdd sg13_hv_pmos w=2u l=0.5u
