@@ -33,14 +33,16 @@ signoff/pending.
 
 ## Where the time goes
 
-One zero-input dc run at ss_cold on the nominal die took 58.8 s alone on the machine with the
-600 us power-up, and its power-up (optran and op) about 21 s of it, so a third. The rest is the
-chopping transient, whose cost follows the number of chop periods more than the step limit: with
-100 ns in place of 50 ns the same run took 9 % less. With KLU the run took seven times longer.
+One zero-input dc run at ss_cold on the nominal die took 58.8 s with the 600 us power-up, and its
+power-up (optran and op) about 21 s of it, so a third. The rest is the chopping transient, whose
+cost follows the number of chop periods more than the step limit: with 100 ns in place of 50 ns
+the same run took 9 % less. With KLU the run took seven times longer. These were copies of the dc
+deck that signoff wrote for ss_cold, run with ngspice alone, two or three at a time, on 2026-12-26.
 
 Every `ac` and `noise` analysis computes its operating point again, and with optran that is a
 whole transient power-up: the log of the stab run at tt shows five transient operating points, one
-for its `op` and one for each of its four sweeps, each about 14 s, and an ic run has four. Halving
+for its `op` and one for each of its four sweeps, each about 14 s by the times of the files it
+wrote, and an ic run has four. Halving
 the points of the stab sweeps saved no time, which is how this was found. The figures do not
 depend on it, but each of these power-ups is one more chance of a stop, and they are the next cut:
 about 700 run-seconds in the stab and ic benches. Both stand in signoff/pending.
