@@ -36,9 +36,11 @@ Con outn 0 10p
 
 .control
 optran 0 0 0 $&pustep 400u 0
-op
-let hold_op = v(hold)
-let vg_off_mv = 1e3 * (v(xcore.vgp) - v(xcore.vcmi))
+* the ac solves its own operating point (the transient power-up), kept by keepopinfo as op1
+option keepopinfo
+ac lin 1 1k 1k
+let hold_op = op1.v(hold)
+let vg_off_mv = 1e3 * (op1.v(xcore.vgp) - op1.v(xcore.vcmi))
 echo "op_hold_v = $&hold_op"
 echo "op_vgp_minus_vcmi_mv = $&vg_off_mv"
 if hold_op > 0.5
@@ -49,13 +51,12 @@ end
 * at the corner's temperature
 let t_hot = @rtemp[temp]
 set t_hot = "$&t_hot"
-let id_t = i(vtail) / 2
+let id_t = op1.i(vtail) / 2
 set id_t = "$&id_t"
-let o1cm_t = v(o1p)
-let cmfb1_t = v(cmfb1)
+let o1cm_t = op1.v(o1p)
+let cmfb1_t = op1.v(cmfb1)
 echo "o1_cm_v = $&o1cm_t"
 echo "cmfb1_v = $&cmfb1_t"
-ac lin 1 1k 1k
 let gm_t = 2 * mag(i(vshort) / v(xcore.vgp, xcore.vgn))
 let ic_t = gm_t * 8.617333e-5 * (($t_hot) + 273.15) / ($id_t)
 set ic_t = "$&ic_t"
@@ -73,15 +74,15 @@ else
   reset
   optran 0 0 0 $&pustep 400u 0
   option temp=27
-  op
-  let hold_27 = v(hold)
+  option keepopinfo
+  ac lin 1 1k 1k
+  let hold_27 = op2.v(hold)
   if hold_27 > 0.5
     echo "error: the power-up switch is closed at the 27 C operating point (hold $&hold_27 V)"
     quit 1
   end
-  let id_r = i(vtail) / 2
+  let id_r = op2.i(vtail) / 2
   set id_r = "$&id_r"
-  ac lin 1 1k 1k
   let gm_r = 2 * mag(i(vshort) / v(xcore.vgp, xcore.vgn))
   let ic_r = gm_r * 8.617333e-5 * 300.15 / ($id_r)
 end

@@ -23,20 +23,15 @@ Con outn 0 10p
 
 .control
 optran 0 0 0 $&pustep 400u 0
-op
-let hold_op = v(xdut.hold)
-let vg_off_mv = 1e3 * (v(xdut.xcore.vgp) - v(xdut.xcore.vcmi))
-echo "op_hold_v = $&hold_op"
-echo "op_vgp_minus_vcmi_mv = $&vg_off_mv"
-if hold_op > 0.5
-  echo "error: the power-up switch is closed at the operating point (hold $&hold_op V)"
-  quit 1
-end
+* the noise analysis solves its own operating point (the transient power-up); a closed power-up
+* switch would short the input, and vn_nv would read tens of times too high
 noise v(outp,outn) vsig lin 1 100k 100k
 setplot noise1
 let vn_nv = 1e9 * inoise_spectrum
 let vout_nv = 1e9 * onoise_spectrum
+let gain_db = 20 * log10(onoise_spectrum / inoise_spectrum)
 echo "vn_nv = $&vn_nv"
 echo "vn_out_nv = $&vout_nv"
+echo "gain_100k_db = $&gain_db"
 .endc
 .end

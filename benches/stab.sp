@@ -41,15 +41,9 @@ Con xn 0 10p
 
 .control
 optran 0 0 0 $&pustep 400u 0
-op
-let hold_op = v(hold)
-let vg_off_mv = 1e3 * (v(xcore.vgp) - v(xcore.vcmi))
-echo "op_hold_v = $&hold_op"
-echo "op_vgp_minus_vcmi_mv = $&vg_off_mv"
-if hold_op > 0.5
-  echo "error: the power-up switch is closed at the operating point (hold $&hold_op V)"
-  quit 1
-end
+* ngspice solves the operating point afresh before each ac (the ac solution overwrites the last
+* one), so each loop below powers up once; keepopinfo keeps each of those points as op1 to op4
+option keepopinfo
 set wr_singlescale
 set wr_vecnames
 
@@ -62,6 +56,10 @@ let tl = -(v(yp) - v(yn)) / (v(xp) - v(xn))
 let loop_re = real(tl)
 let loop_im = imag(tl)
 wrdata stab_loop.txt loop_re loop_im
+let hold_op = op1.v(hold)
+let vg_off_mv = 1e3 * (op1.v(xcore.vgp) - op1.v(xcore.vcmi))
+echo "op_hold_v = $&hold_op"
+echo "op_vgp_minus_vcmi_mv = $&vg_off_mv"
 * at 27 C this power-up is the reference: a second one at the same operating point adds nothing
 let t_run = @rtemp[temp]
 set need27 = "$&ref27"
@@ -101,6 +99,14 @@ let ref_im = imag(tl)
 wrdata stab_ref.txt ref_re ref_im
 alter @vref[acmag] = 0
 
+foreach p op1 op2 op3 op4
+  let h = {$p}.v(hold)
+  if h > 0.5
+    echo "error: the power-up switch is closed at the operating point of $p (hold $&h V)"
+    quit 1
+  end
+end
+
 if $need27 = 0
   quit 0
 end
@@ -114,7 +120,13 @@ alter @vref[acmag] = 0
 alter @vmp[acmag] = 0.5
 alter @vmn[acmag] = 0.5
 alter @vmn[acphase] = 180
+option keepopinfo
 ac dec 25 0.01 100meg
+let h = op5.v(hold)
+if h > 0.5
+  echo "error: the power-up switch is closed at the 27 C operating point (hold $&h V)"
+  quit 1
+end
 let tl = -(v(yp) - v(yn)) / (v(xp) - v(xn))
 let loop27_re = real(tl)
 let loop27_im = imag(tl)

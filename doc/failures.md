@@ -32,7 +32,7 @@ cap_cmim units on a virtual node included: about 80 pA in all, which the weak-in
 (at most about 90 pA) cannot carry, so vgp sat 0.3 V under vcmi with the element saturated and
 nearly open (3.6e-13 S), and the AC benches read a bias network of teraohms.
 Fix: no rshunt. With the transient operating point the virtual nodes sit 0.1-0.5 mV under vcmi
-(printed by each AC bench as op_vgp_minus_vcmi_mv).
+(printed by the stab and ic benches as op_vgp_minus_vcmi_mv).
 
 ## Transient operating point stopped at -55 C with a step on the supply
 Cause: a supply that steps from 0 to 3.0 V at t = 0 stops the transient at 10 ns with 'timestep
