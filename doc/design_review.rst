@@ -297,8 +297,9 @@ figures of the run they name.
        the slow start-up ramps at tt and ss_cold, trim die 3 at tt, offset_ss_36 die 9), so ten
        rows have no figure at some corner.
      - serious
-     - No bench powers up twice at one operating point: stab takes the 27 C reference only for
-       bw_drift (ref27 = 1) and from its first power-up at a 27 C corner, ic likewise. Each run
+     - Fewer power-ups: stab takes the 27 C reference only for bw_drift (ref27 = 1) and from its
+       first power-up at a 27 C corner, ic likewise, and no bench runs an operating point of its
+       own before an ac or noise analysis, which solves its own (4a6e7d8). Each run
        that still stops is trapped with nantrap and recorded in doc/failures.md. A stop that the
        circuit does not explain keeps a 'tool:' line in signoff/pending, with the same bench and
        another step standing in: a project row at that corner, or for a mismatch die a rerun by
@@ -308,8 +309,9 @@ figures of the run they name.
        offset_ss_36 complete, and every locked row has a figure at every corner. The one run that
        stops, trim die 3 at tt (code 24, 197.17 us), is trapped to iref's XPD, which the circuit
        does not explain. It reads +0.401 % with 45 ns steps, and its row stays in signoff/pending
-       under 'tool:'. Each ac and noise analysis still repeats the transient power-up at the same
-       operating point (five a stab run, four an ic run), which signoff/pending lists.
+       under 'tool:'. ic and noise now power up once an operating point. A stab run still powers
+       up once for each of its four loops, because ngspice solves the operating point again before
+       each ac; signoff/pending lists it under 'tool:'.
    * - R31
      - The spec check's runs add up to 19,048 run-seconds, and the CI took 44-60 min.
      - moderate
@@ -326,7 +328,7 @@ figures of the run they name.
      - moderate
      - ``make crossings`` run again on the tree of the final CI run, stops handled as under R30.
      - make crossings (doc/crossings.md).
-     - Done: ``make crossings`` on 734a75b, whose netlists and benches are those of the final CI
+     - Done: ``make crossings`` on 4a6e7d8, whose netlists and benches are those of the final CI
        run; five stopped runs were trapped and rerun with another step, and three release figures
        above 1 mV at fs_hot and ss_cold_bcs stand in signoff/pending (doc/crossings.md).
    * - R33

@@ -29,14 +29,16 @@ not a sign-off verdict.
 
 ## Run
 
-The figures below come from one run of `make crossings JOBS=8` on commit 734a75b on 2026-12-26,
-which took 23 min 40 s. Its netlists and benches are those of the final CI run (e2d9ad9, README):
-the commits after 734a75b change signoff/pending, the documents and the title line of
-benches/release.sp. The core is the netlist extracted from its
-drawn layout (LVS matched), while iref, clkgen and ota2 are schematics. The target exits non-zero,
-because five runs stopped in ngspice and one row is missed. Each stopped run was trapped
-(doc/failures.md, "Runs that ngspice stopped, trapped") and run again with another step by
-`signoff sim`, and those figures are marked "rerun". A state is against the row's limit in the
+The figures below come from one run of `make crossings JOBS=8` on commit 4a6e7d8 on 2026-12-26,
+which took 21 min 25 s. Its netlists and benches are those of the final CI run (README); the commits
+after it change only signoff/pending and the documents. Every figure is the same as in the run of
+734a75b before it, whose stab, ic and noise benches still ran a separate operating point before
+their analyses. The core is the netlist extracted from its drawn layout (LVS matched), while iref,
+clkgen and ota2 are schematics. The target exits non-zero, because the same five runs stopped in
+ngspice as in the run of 734a75b (the slow ramps at the same times), and one row is missed. Each stopped run was
+trapped (doc/failures.md, "Runs that ngspice stopped, trapped") and run again on 4a6e7d8 with
+another step by `signoff sim`, and those figures are marked "rerun".
+A state is against the row's limit in the
 specification's table or in the project's rows.
 
 ## Trim (row iref_trim, -5 % to 5 % at 27 C)

@@ -248,9 +248,10 @@ milliseconds instead.
 Cause: the stops of the section above are the kit model's, not the circuit's. On f61c977 the same
 seven runs stopped on every rerun. The stab deck of tt completed with other power-up steps or with
 reltol = 1e-4 and read the same margins within 0.002 deg.
-Fix: no bench powers up twice at one operating point. The stab bench takes its 27 C reference only
-where bw_drift asks for it (ref27 = 1), and from its first power-up at a 27 C corner, and the ic
-bench does the same. Every power-up now ends at 400 us, and the start-up bench steps at most 50 ns.
+Fix: fewer power-ups. The stab bench takes its 27 C reference only where bw_drift asks for it
+(ref27 = 1), and from its first power-up at a 27 C corner, and the ic bench does the same. Since
+4a6e7d8 no bench runs an operating point of its own before an ac or noise analysis, which solves
+its own (a stab run still powers up once for each of its four loops, doc/ci-time.md). Every power-up now ends at 400 us, and the start-up bench steps at most 50 ns.
 In the final CI run (the clean-clone run of e2d9ad9 named in the README), as in the whole
 `signoff run signoff/ccia.toml` of 9aef24a before it, the stab runs at tt, the slow ramps at tt and
 ss_cold and die 9 of offset_ss_36 completed. One run stopped in both:
