@@ -21,6 +21,9 @@ def main(argv=None):
     parser.add_argument("--reference-param", metavar="NAME",
                         help="take the reference only where the deck's parameter NAME, which "
                              "signoff hands over as SIGNOFF_NAME, is not 0 (absent means 0)")
+    parser.add_argument("--loop-param", metavar="LOOP=NAME", action="append", default=[],
+                        help="read LOOP only where the deck's parameter NAME (SIGNOFF_NAME) is not "
+                             "0; absent means 1, the deck's default")
     args = parser.parse_args(argv)
     if args.reference and args.reference_param:
         value = os.environ.get(f"SIGNOFF_{args.reference_param.upper()}", "0")
@@ -35,6 +38,23 @@ def main(argv=None):
     failed = 0
     crossover = {}
     loops = list(args.loops)
+    for pair in args.loop_param:
+        loop, _, param = pair.partition("=")
+        if loop not in loops or not param:
+            print(f"post_stab: --loop-param {pair!r}: write LOOP=NAME with LOOP one of {loops}",
+                  file=sys.stderr)
+            return 1
+        value = os.environ.get(f"SIGNOFF_{param.upper()}", "1")
+        try:
+            wanted = float(value) != 0
+        except ValueError:
+            print(f"post_stab: SIGNOFF_{param.upper()} = {value!r} is not a number", file=sys.stderr)
+            return 1
+        if not wanted:
+            loops.remove(loop)
+    if not loops:
+        print("post_stab: every loop is left out", file=sys.stderr)
+        return 1
     if args.reference:
         loop, _, ref = args.reference.partition("=")
         if not loop or not ref:

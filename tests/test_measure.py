@@ -521,6 +521,33 @@ class PostStabDrift(unittest.TestCase):
             self.assertNotEqual(rc, 0)
             self.assertIn("not a number", err)
 
+    def test_loop_param(self):
+        args = ("loop", "cmfb1", "cmfb2", "ref", "--loop-param", "loop=main",
+                "--loop-param", "cmfb1=cmfb", "--loop-param", "cmfb2=cmfb", "--loop-param", "ref=ref")
+        with tempfile.TemporaryDirectory() as d:
+            f, re, im = loop_record(two_pole(fc=3e3))
+            write_wrdata(Path(d) / "stab_ref.txt", {"frequency": f, "ref_re": re, "ref_im": im})
+            # the reference's loop alone
+            rc, fig, err = run_post("post_stab.py", d, *args,
+                                    env={"SIGNOFF_MAIN": "0", "SIGNOFF_CMFB": "0"})
+            self.assertEqual(rc, 0, err)
+            self.assertAlmostEqual(fig["fc_ref_hz"], 3e3, delta=10)
+            self.assertNotIn("pm_loop_deg", fig)
+            # a loop left in whose record is missing
+            for env in ({"SIGNOFF_CMFB": "0"}, {"SIGNOFF_MAIN": "0"}, {}):
+                rc, fig, err = run_post("post_stab.py", d, *args, env=env)
+                self.assertNotEqual(rc, 0)
+            rc, fig, err = run_post("post_stab.py", d, *args,
+                                    env={"SIGNOFF_MAIN": "0", "SIGNOFF_CMFB": "0", "SIGNOFF_REF": "0"})
+            self.assertNotEqual(rc, 0)
+            self.assertIn("every loop is left out", err)
+            rc, fig, err = run_post("post_stab.py", d, *args,
+                                    env={"SIGNOFF_MAIN": "no", "SIGNOFF_CMFB": "0"})
+            self.assertNotEqual(rc, 0)
+            self.assertIn("not a number", err)
+            rc, fig, err = run_post("post_stab.py", d, "loop", "--loop-param", "cmfb1=cmfb")
+            self.assertNotEqual(rc, 0)
+
 
 def startup_record(t_ramp, tau, gain=100.0, t_end=1.6e-3, imon_end=10e-6, seed=3,
                    t_release=None, vg0=5e-3, tau_vg=20e-6):
