@@ -143,6 +143,78 @@ class SineFit(unittest.TestCase):
                 measure.fit_gain(tt, yo, yi, 100.0, 1e-5, width=T)
 
 
+
+def chop_record(shape, periods=12, step=T / 150, seed=3):
+    t = uneven_time(periods * T, step, seed)
+    return t, shape(t)
+
+
+def triangle(t, peak, delay=0.0):
+    # rises from -peak to peak over the first half period, falls over the second
+    x = ((t - delay) / T) % 1.0
+    return peak * np.where(x < 0.5, 4 * x - 1, 3 - 4 * x)
+
+
+class Fundamental(unittest.TestCase):
+    def test_known_sine_with_offset_and_drift(self):
+        t, y = chop_record(lambda t: 0.02 * np.sin(2 * np.pi * t / T + math.radians(40))
+                           + 1.65 + 300 * t)
+        s = measure.fundamental(t, y, 1 / T, 4 * T, 6)
+        self.assertAlmostEqual(s.amplitude, 0.02, delta=2e-5)
+        self.assertAlmostEqual(s.phase_deg, 40.0, delta=0.05)
+
+    def test_triangle(self):
+        # the fundamental of a triangle of peak A is 8 A / pi^2, a sine that peaks with it
+        t, y = chop_record(lambda t: triangle(t, 0.01))
+        s = measure.fundamental(t, y, 1 / T, 2 * T, 8)
+        self.assertAlmostEqual(s.amplitude, 0.08 / math.pi ** 2, delta=2e-6)
+        self.assertAlmostEqual(s.phase_deg, -90.0, delta=0.05)
+
+    def test_square(self):
+        # a square of level A has a fundamental of 4 A / pi
+        t, y = chop_record(lambda t: np.where((t / T) % 1.0 < 0.5, 1e-7, -1e-7) + 5e-9 * t / T)
+        s = measure.fundamental(t, y, 1 / T, 2 * T, 8)
+        self.assertAlmostEqual(s.amplitude, 4e-7 / math.pi, delta=2e-10)
+        self.assertAlmostEqual(s.phase_deg, 0.0, delta=1.0)
+
+    def test_factor_of_two(self):
+        one = measure.fundamental(*chop_record(lambda t: triangle(t, 0.01)), 1 / T, 2 * T, 8)
+        two = measure.fundamental(*chop_record(lambda t: triangle(t, 0.02)), 1 / T, 2 * T, 8)
+        self.assertAlmostEqual(two.amplitude / one.amplitude, 2.0, delta=1e-4)
+        half = measure.fundamental(*chop_record(lambda t: triangle(t, 0.01)), 2 / T, 2 * T, 8)
+        self.assertLess(half.amplitude, 0.01 * one.amplitude)
+
+    def test_phase_shift_and_sign(self):
+        base = measure.fundamental(*chop_record(lambda t: triangle(t, 0.01)), 1 / T, 2 * T, 8)
+        late = measure.fundamental(*chop_record(lambda t: triangle(t, 0.01, delay=T / 4)),
+                                   1 / T, 2 * T, 8)
+        flipped = measure.fundamental(*chop_record(lambda t: -triangle(t, 0.01)), 1 / T, 2 * T, 8)
+        self.assertAlmostEqual(late.amplitude, base.amplitude, delta=1e-5)
+        shift = (late.phase_deg - base.phase_deg + 180) % 360 - 180
+        self.assertAlmostEqual(shift, -90.0, delta=0.05)
+        self.assertAlmostEqual(flipped.phase_deg, 90.0, delta=0.05)
+
+    def test_refused(self):
+        t, y = chop_record(lambda t: triangle(t, 0.01))
+        bad = y.copy()
+        bad[40] = np.nan
+        sparse = np.linspace(0, 12 * T, 30)
+        cases = {
+            "window past the end": (t, y, 1 / T, 8 * T, 6),
+            "window before the start": (t, y, 1 / T, -T, 3),
+            "no whole period": (t, y, 1 / T, 2 * T, 0),
+            "part of a period": (t, y, 1 / T, 2 * T, 2.5),
+            "nan": (t, bad, 1 / T, 2 * T, 8),
+            "unequal lengths": (t, y[:-1], 1 / T, 2 * T, 8),
+            "backwards": (t[::-1], y, 1 / T, 2 * T, 8),
+            "too coarse": (sparse, triangle(sparse, 0.01), 1 / T, 2 * T, 8),
+            "zero frequency": (t, y, 0.0, 2 * T, 8),
+        }
+        for name, args in cases.items():
+            with self.subTest(name), self.assertRaises(MeasureError):
+                measure.fundamental(*args)
+
+
 def loop_record(tf, f_lo=1.0, f_hi=1e7, per_decade=20):
     f = np.logspace(math.log10(f_lo), math.log10(f_hi), int(per_decade * math.log10(f_hi / f_lo)) + 1)
     t = tf(2j * np.pi * f)

@@ -1,4 +1,4 @@
-"""Measurements of ccia: chop-period means, sine fit, loop margins, settling, peak-to-peak, worst of a set."""
+"""Measurements of ccia: chop-period means, sine fit, chop-frequency fundamental, loop margins, settling, peak-to-peak, worst of a set."""
 
 import math
 from typing import NamedTuple, Optional
@@ -81,6 +81,46 @@ def fit_sine(t, y, freq, min_span, width=0.0):
     (a, b, _, _), _, rank, _ = np.linalg.lstsq(m, y, rcond=None)
     if rank < 4:
         raise MeasureError("sine fit: samples do not resolve sin, cos, offset and drift")
+    return Sine(math.hypot(a, b), math.degrees(math.atan2(b, a)))
+
+
+def fundamental(t, y, freq, t_from, periods, per_period=4096, min_samples=8):
+    """Component of y at freq over whole periods from t_from, y = R sin(w t + phi).
+
+    y is taken as linear between samples, so unevenly spaced simulator steps carry no weight of
+    their own. A straight line through the period means is taken off first: it holds the offset
+    and any drift, and no harmonic of freq reaches a period mean.
+    """
+    t, y = _record(t, y, what="fundamental")
+    freq = _positive(freq, "frequency")
+    t_from = float(t_from)
+    if not math.isfinite(t_from):
+        raise MeasureError("fundamental: start time is not finite")
+    if int(periods) != periods or periods < 1:
+        raise MeasureError(f"fundamental: {periods} periods, need a whole number of at least 1")
+    periods = int(periods)
+    t_to = t_from + periods / freq
+    slack = 1e-9 / freq
+    if t_from < t[0] - slack or t_to > t[-1] + slack:
+        raise MeasureError(f"fundamental: window {t_from:.6g}..{t_to:.6g} s outside the record "
+                           f"{t[0]:.6g}..{t[-1]:.6g} s")
+    inside = np.count_nonzero((t >= t_from) & (t <= t_to))
+    if inside < min_samples * periods:
+        raise MeasureError(f"fundamental: {inside} samples in {periods} periods, "
+                           f"need {min_samples} a period")
+
+    # midpoints of a uniform grid: exact for every harmonic below per_period / 2
+    phase = (np.arange(periods * per_period) + 0.5) / per_period
+    values = np.interp(t_from + phase / freq, t, y).reshape(periods, per_period)
+    means = values.mean(axis=1)
+    centres = np.arange(periods) + 0.5
+    slope = np.polyfit(centres, means, 1)[0] if periods > 1 else 0.0
+    trend = means.mean() + slope * (phase - periods / 2)
+    residue = values.ravel() - trend
+
+    w_t = 2 * math.pi * (freq * t_from + phase)
+    a = 2 * np.mean(residue * np.sin(w_t))
+    b = 2 * np.mean(residue * np.cos(w_t))
     return Sine(math.hypot(a, b), math.degrees(math.atan2(b, a)))
 
 
