@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/ccia.toml
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: all cells layout sim test signoff pytest crossings gain-full clean
+.PHONY: all cells layout sim test signoff pytest crossings gain-full curves clean
 
 all: cells
 
@@ -46,6 +46,30 @@ crossings: cells layout
 	signoff sim crossings/ccia.toml trim glitch noise stab startup release --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
 	signoff sim crossings/ccia.toml dc --corner $(CROSSINGS) --samples 0 --at full=0 -j $(JOBS) --out build/crossings/dc || status=1; \
 	exit $$status
+
+# the datasheet's curves, outside CI: sweeps at typical into build/curves, then doc/*.png from them and
+# from a whole run of signoff/ccia.toml (RUN)
+RUN ?= build/signoff/ccia
+RUN_LABEL ?= $(RUN)
+CURVES_LABEL ?= make curves
+CURVE_JOBS ?= 2
+CURVE_TEMPS := -55,-35,-15,5,27,45,65,85,105,125
+CURVE_CODES := $(shell seq -s, 0 31)
+curves: cells layout
+	signoff sim curves/ccia.toml sweep --corner tt --samples 0 --out build/curves/sweep
+	signoff sim curves/ccia.toml ic --corner tt --samples 0 --at temp=$(CURVE_TEMPS) -j $(CURVE_JOBS) --out build/curves/ic
+	signoff sim curves/ccia.toml imon --corner tt --samples 0 --at temp=$(CURVE_TEMPS) -j $(CURVE_JOBS) --out build/curves/imon_temp
+	signoff sim curves/ccia.toml imon --corner tt --samples 0 --at code=$(CURVE_CODES) -j $(CURVE_JOBS) --out build/curves/imon_code
+	PYTHONPATH=python $(PYTHON) -m ccia.curves --run $(RUN) --run-label "$(RUN_LABEL)" \
+		--curves build/curves --curves-label "$(CURVES_LABEL)" --out doc
+
+# the error model's long records at the three corners, outside CI: the model bench on the nominal die
+# and on mismatch dies, then records, spectra and the offset over seeded dies in build/model-long
+MODEL_JOBS ?= 2
+.PHONY: model-long
+model-long: cells layout
+	signoff sim model-long/ccia.toml model -j $(MODEL_JOBS) --out build/model-long/sim
+	PYTHONPATH=python $(PYTHON) -m ccia.model_long --runs build/model-long/sim --out build/model-long
 
 clean:
 	rm -rf build
