@@ -328,7 +328,7 @@ figures of the run they name.
      - moderate
      - ``make crossings`` run again on the tree of the final CI run, stops handled as under R30.
      - make crossings (doc/crossings.md).
-     - Done: ``make crossings`` on 4a6e7d8, whose netlists and benches are those of the final CI
+     - Done: ``make crossings`` on 3d02766, whose netlists and benches are those of the final CI
        run; five stopped runs were trapped and rerun with another step, and three release figures
        above 1 mV at fs_hot and ss_cold_bcs stand in signoff/pending (doc/crossings.md).
    * - R33

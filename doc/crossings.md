@@ -23,21 +23,23 @@ adds only corners, and they are run outside CI.
 release, and dc at zero input with `--at full=0`) once at each crossing through `signoff sim`, with
 no mismatch samples (`--samples 0`), so the rows that need samples (offset, cmrr,
 iref_trim_mismatch and the duty rows) are left out. A row that carries an `at` list is run at each
-of its points, so the stab bench runs five times a corner, the release bench twice and the trim
-bench at 27 C. `JOBS` sets the number of parallel runs. The result is printed figures and a table,
-not a sign-off verdict.
+of its points, so the stab bench runs five times a corner (all four loops at the corner, the main
+loop alone for bw_drift at -55 C and 125 C, the reference's loop alone at codes 0 and 31), the
+release bench twice and the trim bench at 27 C. `JOBS` sets the number of parallel runs. The
+result is printed figures and a table, not a sign-off verdict.
 
 ## Run
 
-The figures below come from one run of `make crossings JOBS=8` on commit 4a6e7d8 on 2026-12-26,
-which took 21 min 25 s. Its netlists and benches are those of the final CI run (README); the commits
-after it change only signoff/pending and the documents. Every figure is the same as in the run of
-734a75b before it, whose stab, ic and noise benches still ran a separate operating point before
-their analyses. The core is the netlist extracted from its drawn layout (LVS matched), while iref,
-clkgen and ota2 are schematics. The target exits non-zero, because the same five runs stopped in
-ngspice as in the run of 734a75b (the slow ramps at the same times), and one row is missed. Each stopped run was
-trapped (doc/failures.md, "Runs that ngspice stopped, trapped") and run again on 4a6e7d8 with
-another step by `signoff sim`, and those figures are marked "rerun".
+The figures below come from one run of `make crossings JOBS=5` on commit 3d02766 on 2026-12-26,
+which took 26 min 33 s while other simulations shared the eight cores. Its netlists and benches are
+those of the final CI run (README). Every figure is the same as in the runs of 734a75b and 4a6e7d8
+before it, whose stab, ic and noise benches still ran more power-ups. The core is the netlist
+extracted from its drawn layout (LVS matched), while iref, clkgen and ota2 are schematics. The
+target exits non-zero, because the same five runs stopped in ngspice as in those runs (the slow
+ramps at the same times), and one row is missed. Each stopped run was trapped (doc/failures.md,
+"Runs that ngspice stopped, trapped") and run again with another step by `signoff sim`, and those
+figures are marked "rerun". The stab reruns were made on 3d02766, the start-up reruns on 4a6e7d8,
+whose start-up bench and netlists are those of 3d02766.
 A state is against the row's limit in the
 specification's table or in the project's rows.
 
