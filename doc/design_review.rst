@@ -10,7 +10,7 @@ today.
 
 "CI run" is the clean-clone run of ``.ci/run`` at commit c3adae7 (2026-12-25), on the extracted
 core with the other blocks as schematics, "run of 497ee8f" the whole sign-off run of that commit,
-and "final CI run" the clean-clone run of e2d9ad9 named in the README. "Study" is a run made once
+and "final CI run" the clean-clone run of 4976b12 named in the README. "Study" is a run made once
 outside CI with ``signoff sim`` on the schematic (2026-12-25); its deck or cell copy was a scratch
 copy and is not kept, so the row says what was changed and what it read. The rows up to L1 keep the
 figures of the run they name.
@@ -60,8 +60,12 @@ figures of the run they name.
      - The ripple comparison had no cause at the nominal corners.
      - serious
      - A known square-wave current locked to CLK drives model and transistors alike.
-     - Row model_ripple.
-     - Open: the model and its bench are the next step (signoff/pending).
+     - Row model_ripple (final CI run); study: the model bench at tt with the current doubled
+       (``signoff sim signoff/ccia.toml model --corner tt --samples 0 --at inject=2``, 2026-12-26).
+     - Met: ripple_err_pct +4.1 % to +6.1 % at the three corners, with the ripple 31.8 to 56.7
+       times the ripple before the injection starts (the bench fails below 20). Doubling the current
+       read 48.79 mV from the model against 24.40 mV, 45.61 mV from the transistors against 23.02
+       mV, and 0.494 mV before the injection both times.
    * - R5
      - The ic bench opened CMFB1, so Gm read wrong at one end of the temperature range.
      - serious
@@ -146,7 +150,7 @@ figures of the run they name.
      - serious
      - Steps split; every part not built stands in signoff/pending.
      - signoff/pending at each landing.
-     - Held: the pending list names the model and the datasheet.
+     - Held: the pending list names every open row and part; the model and the datasheet are built.
    * - R15
      - The reference's regulation loop had no crossover.
      - serious
@@ -299,7 +303,8 @@ figures of the run they name.
      - serious
      - Fewer power-ups: stab takes the 27 C reference only for bw_drift (ref27 = 1) and from its
        first power-up at a 27 C corner, ic likewise, and no bench runs an operating point of its
-       own before an ac or noise analysis, which solves its own (4a6e7d8). Each run
+       own before an ac or noise analysis, which solves its own (4a6e7d8), and a stab run measures
+       only the loops its row reads (3d02766). Each run
        that still stops is trapped with nantrap and recorded in doc/failures.md. A stop that the
        circuit does not explain keeps a 'tool:' line in signoff/pending, with the same bench and
        another step standing in: a project row at that corner, or for a mismatch die a rerun by
@@ -309,20 +314,24 @@ figures of the run they name.
        offset_ss_36 complete, and every locked row has a figure at every corner. The one run that
        stops, trim die 3 at tt (code 24, 197.17 us), is trapped to iref's XPD, which the circuit
        does not explain. It reads +0.401 % with 45 ns steps, and its row stays in signoff/pending
-       under 'tool:'. ic and noise now power up once an operating point. A stab run still powers
-       up once for each of its four loops, because ngspice solves the operating point again before
-       each ac; signoff/pending lists it under 'tool:'.
+       under 'tool:'. ic and noise now power up once an operating point, and the stab runs of
+       bw_drift and pm_ref_code* once for each loop their row reads. The stab run at a corner still
+       powers up once for each of its four loops, because ngspice solves the operating point again
+       before each ac; signoff/pending lists it under 'tool:'.
    * - R31
      - The spec check's runs add up to 19,048 run-seconds, and the CI took 44-60 min.
      - moderate
      - Power-ups of 400 us in place of 600 us, one 27 C reference a stab run only where bw_drift
        needs it, 25 points a decade in the stab sweeps, 50 ns start-up steps, shorter start-up,
        trim and release records, release_vg on the corner runs. Settling of 110 us in place of
-       140 us was tried and not taken (6 of the 24 dies at ss_cold still moved 1.4-1.6 uV).
+       140 us was tried and not taken (6 of the 24 dies at ss_cold still moved 1.4-1.6 uV). No
+       separate operating point before an ac or noise analysis, and the stab runs of bw_drift and
+       pm_ref_code* limited to the loops their rows read.
      - Final CI run; doc/ci-time.md.
-     - Open: 14,357 run-seconds in the final CI run, 24.6 % below 19,048 and 71 run-seconds short
-       of a quarter; the spec check's wall time fell by 25.3 % and the whole ``.ci/run`` took 35 min
-       4 s. The repeated power-ups of R30 are the next cut (doc/ci-time.md, signoff/pending).
+     - Fixed: 13,781 run-seconds in the final CI run with the model bench (324) counted in, 27.7 %
+       below 19,048, and 13,457 without it (29.4 %); the whole ``.ci/run`` took 33 min 32 s. A
+       clean-clone run of 68fecc3 ran the untouched benches 5 % slower, so one run's total is good
+       to about that much.
    * - R32
      - doc/crossings.md described an earlier tree, and its start-up run at sf_cold had stopped.
      - moderate

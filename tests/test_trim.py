@@ -20,12 +20,7 @@ TARGET = 10.0e-6
 TOLERANCE = 0.02
 
 # cases whose answer the procedure misses, each with its reason
-RECORD_MISSES = {
-    "trim_record_microamperes.csv": "a record in uA reads as a die a million times too strong, which is "
-                                    "flagged as out of range (code 0, exit 3) instead of refused",
-    "trim_record_decimal_comma.csv": "decimal commas split each current, so 8 and 11 A are read; the die is "
-                                     "flagged as out of range (code 0, exit 3) instead of refused",
-}
+RECORD_MISSES = {}
 SKEW_MISSES = {
     "x16_9_code16": "near the procedure's upper bound of x16 the ratio of the two currents hardly moves, "
                     "so a 0.2 % skew puts the fitted x16 past 10 and the die is refused",
@@ -201,8 +196,8 @@ class Records(unittest.TestCase):
         "trim_record_short_row.csv": ("refused", "imon b: missing"),
         "trim_record_text.csv": ("refused", "imon a: not a number"),
         "trim_record_swapped_codes.csv": ("refused", "non-monotonic"),
-        "trim_record_microamperes.csv": ("refused", "."),
-        "trim_record_decimal_comma.csv": ("refused", "."),
+        "trim_record_microamperes.csv": ("refused", "not a reading of this reference in amperes"),
+        "trim_record_decimal_comma.csv": ("refused", "not a reading of this reference in amperes"),
     }
 
     def test_every_record_listed(self):
@@ -235,6 +230,13 @@ class Garbled(unittest.TestCase):
         for row in rows:
             with self.subTest(row["name"]), self.assertRaisesRegex(TrimError, row["reason"]):
                 trim.trim(row["code_a"], row["imon_a"], row["code_b"], row["imon_b"])
+
+    def test_not_in_amperes(self):
+        ratio = 1.18718e-5 / 8.25887e-6
+        for imon_a in (0.9e-6, 80e-6, 8.25887, 8.25887e3):
+            with self.subTest(imon_a), self.assertRaisesRegex(TrimError, "in amperes"):
+                trim.trim(8, imon_a, 24, imon_a * ratio)
+        self.assertEqual(trim.trim(8, 1.2e-6, 24, 1.2e-6 * ratio).in_range, False)
 
     def test_missing_values(self):
         for args in ((None, 8e-6, 24, 12e-6), (8, None, 24, 12e-6), (8, 8e-6, 24, None),

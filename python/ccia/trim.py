@@ -21,6 +21,9 @@ TARGET_A = 10.0e-6
 X16_NOMINAL = 3.24
 X16_MAX = 10.0                               # 3x nominal: no die of this design
 X16_MIN = 2 * N0 / (N0 - 16 + CODE_MIN)      # x > 2 at code 0: a positive current at every code
+# a reading outside these is not IMON in amperes (a record in uA, or a decimal comma)
+IMON_LEAST = 1e-6
+IMON_MOST = 100e-6
 
 
 class TrimError(ValueError):
@@ -87,6 +90,10 @@ def solve_die(code_a, imon_a, code_b, imon_b):
     if not X16_MIN < x16 < X16_MAX:
         raise TrimError(f"ratio {r:.5f} of imon at codes {code_b} and {code_a} is outside the "
                         f"design curve (x16 = {x16:.4g}, allowed {X16_MIN:.4g}..{X16_MAX:.4g})")
+    for code, imon in ((code_a, imon_a), (code_b, imon_b)):
+        if not IMON_LEAST <= imon <= IMON_MOST:
+            raise TrimError(f"imon at code {code} is {imon:.4g} A: outside {IMON_LEAST:g}..{IMON_MOST:g} A, "
+                            f"not a reading of this reference in amperes")
     a = imon_a / (x_of(code_a, x16) * (x_of(code_a, x16) - 2))
     return x16, a
 

@@ -25,61 +25,66 @@ is Cin/Cfb down to DC.
 
 ## Results
 
-Every figure below comes from one run: the clean-clone run of `.ci/run` at commit e2d9ad9 on
+Every figure below comes from one run: the clean-clone run of `.ci/run` at commit 4976b12 on
 2026-12-26 with an empty HOME (`signoff run`, whole, on signoff/ccia.toml and signoff/core.toml),
-which took 35 min 4 s on 8 cores. core is simulated from the netlist extracted from its drawn
-layout (capacitance only); iref, clkgen and ota2 are schematics, which is what signoff's words "on
-the schematic" refer to in its own table. No figure comes from a model. "Worst" is the worst figure
-over the corners tt, ss_cold and ff_hot, the listed conditions and the mismatch dies of the row; a
-3 sigma entry is the absolute mean plus three standard deviations over the dies.
+which took 33 min 32 s on 8 cores. The column "view" says what each figure was simulated on. In
+"extracted core" core is the netlist extracted from its drawn layout (capacitance only) and iref,
+clkgen and ota2 are schematics, which is what signoff's words "on the schematic" refer to in its
+own table; "schematic (iref)" is the reference alone; "model" is python/ccia/model.py on parameters
+that the model bench simulated at the same corner (extracted core and schematics), and
+model_ripple holds it against a transistor transient with the extracted core. "Worst" is the worst
+figure over the corners tt, ss_cold and ff_hot, the listed conditions and the mismatch dies of the
+row; a 3 sigma entry is the absolute mean plus three standard deviations over the dies.
 
-ccia's last line was SIGNOFF OPEN: every row that failed stands in signoff/pending, and the faults
-check caught all four planted faults (function_tt 33.93 dB with Cfb doubled, fold_glitch 650 mV
-with break-before-make demodulator phases, wake_iref 0 uA with the start-up injectors off, rule_lub
-70 um with the ties beside the NMOS sinks and cascodes left out). core's last line was SIGNOFF PASS: zero DRC
-errors, an LVS match, extraction and its noise row. Nothing of ccia is signed off. Two rows are
-open. model_ripple waits for the model, and iref_trim_mismatch lacks one of its 36 dies, because
-ngspice stopped that die (doc/failures.md). The same die with 45 ns in place of 50 ns steps reads
-+0.401 %, from `signoff sim signoff/ccia.toml trim --corner tt --samples 3 --at tstep=45n`.
+ccia's last line was SIGNOFF OPEN: the one row that failed stands in signoff/pending, and the
+faults check caught all five planted faults (function_tt 33.93 dB and model_gain 33.97 dB with Cfb
+doubled, fold_glitch 650 mV with break-before-make demodulator phases, wake_iref 0 uA with the
+start-up injectors off, rule_lub 70 um with the ties beside the NMOS sinks and cascodes left out).
+core's last line was SIGNOFF PASS: zero DRC errors, an LVS match, extraction and its noise row.
+Nothing of ccia is signed off. The open row is iref_trim_mismatch, which lacks one of its 36 dies,
+because ngspice stopped that die (doc/failures.md). The same die with 45 ns in place of 50 ns steps
+reads +0.401 %, from `signoff sim signoff/ccia.toml trim --corner tt --samples 3 --at tstep=45n`.
+The 195 unit tests passed.
 
-| row | limit | worst | where | least .. greatest | state |
-|---|---|---|---|---|---|
-| offset | at least -25, at most 25 uV | -6.8219 uV | ff_hot, 3sigma of 12 samples | -6.8219 .. 6.6396 | met |
-| gain | at least 39.5, at most 40.5 dB | 39.951 dB | ss_cold | 39.951 .. 39.959 | met |
-| noise | at most 40 nV/rtHz | 25.549 nV/rtHz | ff_hot | 19.926 .. 25.549 | met |
-| iref_trim | at least -5, at most 5 % | -0.7102 % | ff_hot temp=27 | -0.7102 .. 0.586 | met |
-| ic_drift | at most 15 % | 5.0483 % | ff_hot temp=125 | 2.303 .. 5.0483 | met |
-| cmrr | at least 90 dB | 123.34 dB | tt sample 1 | 123.34 .. 161.64 | met |
-| supply | at most 300 uA | 103.5 uA | tt | 103.5 .. 103.5 | met |
-| offset_stretch | at least -5, at most 5 uV | -6.8219 uV | ff_hot, 3sigma of 12 samples | -6.8219 .. 6.6396 | missed (stretch) |
-| ic_drift_stretch | at most 8 % | 5.0483 % | ff_hot temp=125 | 2.303 .. 5.0483 | met (stretch) |
-| function_tt | at least 39.5, at most 40.5 dB | 39.957 dB | tt | 39.957 .. 39.957 | met |
-| function | at least 39.5, at most 40.5 dB | 39.952 dB | ss_cold | 39.952 .. 39.959 | met |
-| pm_loop | at least 45 deg | 94.991 deg | ff_hot | 94.991 .. 95.487 | met |
-| pm_cmfb1 | at least 45 deg | 126.3 deg | ss_cold | 126.3 .. 126.67 | met |
-| pm_cmfb2 | at least 45 deg | 139.61 deg | ff_hot | 139.61 .. 141.5 | met |
-| pm_ref | at least 45 deg | 66.136 deg | ff_hot | 66.136 .. 70.039 | met |
-| startup_iref | at least 5 uA | 6.3241 uA | ss_cold | 6.3241 .. 15.128 | met |
-| startup_time | at most 500 us | 294.1 us | ss_cold | 224.1 .. 294.1 | met |
-| model_ripple | at least -20, at most 20 % | - | - | - | not built (pending) |
-| rule_lub | at most 20 um | 9 um | tt | 9 .. 9 | met |
-| rule_wide_space | at least 0 um | 0.16 um | tt | 0.16 .. 0.16 | met |
-| **project rows** | | | | | |
-| offset_duty_lo | at least -25, at most 25 uV | 2.6577 uV | tt sample 1 | -0.88936 .. 2.6577 | met |
-| offset_duty_hi | at least -25, at most 25 uV | -4.3229 uV | tt sample 1 | -4.3229 .. 2.7944 | met |
-| offset_ss_36 | at least -25, at most 25 uV | -5.528 uV | ss_cold vdd=3.6, 3sigma of 12 samples | -5.528 .. 5.0404 | met |
-| release_vg | at least -1, at most 1 mV | 0.044849 mV | ff_hot | 0.024818 .. 0.044849 | met |
-| release_signal | at most 1 mV | 0.8103 mV | tt | 0.6692 .. 0.8103 | met |
-| release_signal_cm | at most 1 mV | 0.93994 mV | tt cmpos=0 | 0.51044 .. 0.93994 | met |
-| iref_trim_mismatch | at least -5, at most 5 % | -1.3899 % (35 dies) | ss_cold temp=27 sample 3 | -1.3899 .. 1.085; tt die 3 rerun with 45 ns steps +0.401 | not measured: one die stopped (pending, tool:) |
-| bw_drift | at least -25, at most 25 % | -6.743 % | ss_cold ref27=1 temp=-55 | -6.743 .. 2.234 | met |
-| pm_ref_code0 | at least 45 deg | 62.934 deg | ff_hot code4=0 | 62.934 .. 67.075 | met |
-| pm_ref_code31 | at least 45 deg | 68.584 deg | ff_hot code0=1 code1=1 code2=1 code3=1 code4=1 | 68.584 .. 72.028 | met |
-| fold_glitch | at most 150 mV | 87.453 mV | ff_hot | 55.418 .. 87.453 | met |
-| wake_iref | at least 5 uA | 6.3227 uA | ss_cold | 6.3227 .. 15.126 | met |
-| rppd_noise | at least -2, at most 2 % | 0.94608 % | ss_cold | 0.43897 .. 0.94608 | met |
-| **core** | | | | | |
-| noise_core | at most 40 nV/rtHz | 25.549 nV/rtHz | ff_hot | 19.926 .. 25.549 | met (extracted core) |
+| row | limit | worst | where | least .. greatest | view | state |
+|---|---|---|---|---|---|---|
+| offset | at least -25, at most 25 uV | -6.8219 uV | ff_hot, 3sigma of 12 samples | -6.8219 .. 6.6396 | extracted core | met |
+| gain | at least 39.5, at most 40.5 dB | 39.951 dB | ss_cold | 39.951 .. 39.959 | extracted core | met |
+| noise | at most 40 nV/rtHz | 25.549 nV/rtHz | ff_hot | 19.926 .. 25.549 | extracted core | met |
+| iref_trim | at least -5, at most 5 % | -0.7102 % | ff_hot temp=27 | -0.7102 .. 0.586 | schematic (iref) | met |
+| ic_drift | at most 15 % | 5.0483 % | ff_hot temp=125 | 2.303 .. 5.0483 | extracted core | met |
+| cmrr | at least 90 dB | 123.34 dB | tt sample 1 | 123.34 .. 161.64 | extracted core | met |
+| supply | at most 300 uA | 103.5 uA | tt | 103.5 .. 103.5 | extracted core | met |
+| offset_stretch | at least -5, at most 5 uV | -6.8219 uV | ff_hot, 3sigma of 12 samples | -6.8219 .. 6.6396 | extracted core | missed (stretch) |
+| ic_drift_stretch | at most 8 % | 5.0483 % | ff_hot temp=125 | 2.303 .. 5.0483 | extracted core | met (stretch) |
+| function_tt | at least 39.5, at most 40.5 dB | 39.957 dB | tt | 39.957 .. 39.957 | extracted core | met |
+| function | at least 39.5, at most 40.5 dB | 39.952 dB | ss_cold | 39.952 .. 39.959 | extracted core | met |
+| pm_loop | at least 45 deg | 94.991 deg | ff_hot | 94.991 .. 95.487 | extracted core | met |
+| pm_cmfb1 | at least 45 deg | 126.3 deg | ss_cold | 126.3 .. 126.67 | extracted core | met |
+| pm_cmfb2 | at least 45 deg | 139.61 deg | ff_hot | 139.61 .. 141.5 | extracted core | met |
+| pm_ref | at least 45 deg | 66.136 deg | ff_hot | 66.136 .. 70.039 | extracted core | met |
+| startup_iref | at least 5 uA | 6.3241 uA | ss_cold | 6.3241 .. 15.128 | extracted core | met |
+| startup_time | at most 500 us | 294.1 us | ss_cold | 224.1 .. 294.1 | extracted core | met |
+| model_ripple | at least -20, at most 20 % | 6.12 % | ss_cold | 4.122 .. 6.12 | model against extracted core | met |
+| rule_lub | at most 20 um | 9 um | tt | 9 .. 9 | drawn core (GDS) | met |
+| rule_wide_space | at least 0 um | 0.16 um | tt | 0.16 .. 0.16 | drawn core (GDS) | met |
+| **project rows** | | | | | | |
+| offset_duty_lo | at least -25, at most 25 uV | 2.6577 uV | tt sample 1 | -0.88936 .. 2.6577 | extracted core | met |
+| offset_duty_hi | at least -25, at most 25 uV | -4.3229 uV | tt sample 1 | -4.3229 .. 2.7944 | extracted core | met |
+| offset_ss_36 | at least -25, at most 25 uV | -5.528 uV | ss_cold cmpoints=0 vdd=3.6, 3sigma of 12 samples | -5.528 .. 5.0404 | extracted core | met |
+| release_vg | at least -1, at most 1 mV | 0.044849 mV | ff_hot | 0.024818 .. 0.044849 | extracted core | met |
+| release_signal | at most 1 mV | 0.8103 mV | tt | 0.6692 .. 0.8103 | extracted core | met |
+| release_signal_cm | at most 1 mV | 0.93994 mV | tt cmpos=0 | 0.51044 .. 0.93994 | extracted core | met |
+| iref_trim_mismatch | at least -5, at most 5 % | -1.3899 % (35 dies) | ss_cold temp=27 sample 3 | -1.3899 .. 1.085; tt die 3 rerun with 45 ns steps +0.401 | schematic (iref) | not measured: one die stopped (pending, tool:) |
+| bw_drift | at least -25, at most 25 % | -6.743 % | ss_cold cmfb=0 ref=0 ref27=1 temp=-55 | -6.743 .. 2.234 | extracted core | met |
+| pm_ref_code0 | at least 45 deg | 62.934 deg | ff_hot cmfb=0 code4=0 main=0 | 62.934 .. 67.075 | extracted core | met |
+| pm_ref_code31 | at least 45 deg | 68.584 deg | ff_hot cmfb=0 code0=1 code1=1 code2=1 code3=1 code4=1 main=0 | 68.584 .. 72.028 | extracted core | met |
+| fold_glitch | at most 150 mV | 87.453 mV | ff_hot | 55.418 .. 87.453 | extracted core | met |
+| wake_iref | at least 5 uA | 6.3227 uA | ss_cold | 6.3227 .. 15.126 | schematic (iref) | met |
+| rppd_noise | at least -2, at most 2 % | 0.94608 % | ss_cold | 0.43897 .. 0.94608 | kit resistor | met |
+| model_gain | at least 39.5, at most 40.5 dB | 39.999 dB | ss_cold noise=0 transient=0 | 39.999 .. 40 | model | met |
+| **core** | | | | | | |
+| noise_core | at most 40 nV/rtHz | 25.549 nV/rtHz | ff_hot | 19.926 .. 25.549 | extracted core | met |
 
 The release rows read the virtual-node differential in the first whole chop period after holdi has
 opened the input short. With 10 mV on the bridge that mean is mostly the loop settling the step
@@ -149,16 +154,17 @@ signoff/ccia.toml simulate core's extraction (capacitance only) with the other b
 | cells/ | one hand-written SPICE subcircuit a block: iref, clkgen, chopper, coupling, ota1, demod, core, ota2, ccia; coupling.spice is written by cells/coupling.py |
 | layout/ | core.py draws core from the kit's PCells (build/gds/core.gds, never committed); render.py draws doc/core_layout.png from it |
 | benches/ | plain ngspice decks, one a bench, powerup.inc shared by the chopping benches, and the Python that reduces their records; rules.py measures two layout rules on the GDS |
-| python/ccia/ | measurements (chop-period means, sine fit, loop margins, settling, drift, layout rules) and the production trim |
+| python/ccia/ | measurements (chop-period means, sine fit, loop margins, settling, drift, chop-frequency fundamental, layout rules), the production trim, the error model (model.py), its long records (model_long.py) and the datasheet's curves (curves.py) |
 | signoff/ | ccia.toml (benches, rows of the project, faults), core.toml (core alone, kind analog: DRC, LVS, extraction and its noise row), the locked ccia.limits.toml and core.limits.toml, pending (every unmet row and unbuilt part) |
-| crossings/ | a configuration with eight more corners for `make crossings`, outside CI |
+| crossings/ | a configuration with nine more corners for `make crossings`, outside CI |
+| curves/, model-long/ | configurations and decks for `make curves` and `make model-long`, outside CI |
 | tests/ | unit tests of the Python; tests/cases holds synthetic inputs, tests/faults the planted bugs |
-| doc/ | design_review.rst (the review table), failures.md (design failures), ci-time.md, crossings.md, core_layout.png |
+| doc/ | datasheet.md and its curves (*.png), design_review.rst (the review table), failures.md (design failures), ci-time.md, crossings.md, core_layout.png |
 
 ## Setting up and running
 
 The project needs ngspice 45 with the IHP SG13G2 kit under PDK_ROOT (OSDI models compiled), KLayout
-with its Python module, Python 3 with NumPy, and `signoff`, the sign-off command installed on the
+with its Python module, Python 3 with NumPy (and matplotlib for `make curves` alone), and `signoff`, the sign-off command installed on the
 machine, which runs every bench at every corner and holds each figure to its locked row. Only a
 last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that what failed
 stands in signoff/pending.
@@ -169,8 +175,9 @@ stands in signoff/pending.
 `.ci/run` installs what is missing, calls `make test` and prints signoff/pending. Both `make sim`
 and `make test` draw core first, because every ccia bench simulates core's extraction. Other
 targets: `make layout` draws build/gds/core.gds, `make crossings` runs each block's shortest bench
-at nine more corners (doc/crossings.md), and `make gain-full` fits the gain over a whole 100 Hz
-period.
+at nine more corners (doc/crossings.md), `make gain-full` fits the gain over a whole 100 Hz
+period, `make model-long` writes the model's long records, and `make curves` draws the datasheet's
+curves.
 
 Every chopping bench powers the chip up in ngspice's transient operating point (a 400 us ramp with
 the clock held, benches/powerup.inc), because Newton does not converge on the bias element
@@ -190,5 +197,67 @@ needed.
 IMON is measured at codes 8 and 24 at 27 C. The trim law of the reference is
 I(code) = A x (x - 2) with x = x16 (144 + code)/160, where A carries the die's process and x16 its
 ratio errors; the two measurements fix both, and the code nearest 10.0 uA is chosen
-(`python3 -m ccia.trim --code-a 8 --imon-a ... --code-b 24 --imon-b ...` with PYTHONPATH=python).
-Missing, non-numeric, negative or non-monotonic measurements are refused.
+(`python3 -m ccia.trim --code-a 8 --imon-a I8 --code-b 24 --imon-b I24` with PYTHONPATH=python,
+currents in amperes). It exits 3 when 10 uA lies outside the die's reachable range and 1 when it
+refuses a measurement (missing, non-numeric, negative, non-monotonic, off the design curve, or
+outside 1 uA to 100 uA, which catches a record in microamperes or with decimal commas). The
+datasheet's section "Production trim" gives the wafer-sort conditions, the exit codes, the
+reachable range and the tester accuracy that the procedure needs (0.3 % rms). tests/test_trim.py
+runs it on 27 synthetic dies with known answers, on noisy readings and on garbled records, and
+names the cases it misses: at 1 % rms measurement noise the error after trim reaches 4.6 % near
+code 0, and a die near the procedure's upper bound of x16 is refused under a 0.2 % skew.
+
+## Error model
+
+python/ccia/model.py holds the amplifier as its equations: the closed-loop gain from Cin, Cfb, the
+rest of the virtual node's capacitance and the open-loop gain; the chop ripple from a demodulated
+current through the Miller stage (its zero and load pole included); the residual offset from the
+charge per edge of each chopper, ota1's offset times (2D - 1) and the cascodes; and the noise
+density from .noise with the choppers held, whose 1/f part chopping moves to the odd harmonics of
+f_ch. benches/model.py (bench model) takes every parameter from block simulations at the corner
+being judged: the whole amplifier with the choppers held (loop gain and open-loop gain at 100 Hz,
+bias currents, .noise from 100 Hz to 1 MHz), core alone biased from those currents (Cin, Cfb, Cp,
+gm1, the fold-node conductance, ota1's offset in each demodulator phase), ota2 alone (gm2, Cc and
+the nulling resistor), the three choppers alone on their loads and driven by clkgen (charge per
+edge), and the injection path alone.
+
+Row model_ripple holds the model to the transistors. A square-wave current locked to CLK, from a
+floating pulse source with 5 ns edges through two strings of the kit's rppd, flows into o1p and out
+of o1n, and drives both the model and a transient of the whole amplifier, whose chop-frequency
+fundamental of OUTP - OUTN is read over whole periods once settled. The bench fails if the ripple
+with injection is less than 20 times the ripple of the same transient before the injection starts,
+if the ripple still moves by more than 2 % between two windows, or if the injected currents of the
+transient and of the path alone differ by more than 5 %. The model's gain is a project row,
+model_gain, and fault 2 (Cfb as two units) moves it to 33.97 dB at every corner (final CI run).
+
+`make model-long` runs the bench at the three corners, on the nominal die and on six mismatch dies
+a corner, and writes one-second output records with seeded noise, their spectra and the residual
+offset over 2000 seeded dies in build/model-long (summary.csv). These records are outside CI. Its
+run on the tree of 4976b12 (2026-12-26) gave, from the model:
+
+| corner | gain | white noise | 1/f corner | chopped noise at 100 Hz | offset, 3 sigma of 2000 dies | transistors' offset row, 12 dies |
+|---|---|---|---|---|---|---|
+| tt | 40.000 dB | 20.75 nV/rtHz | 19.1 kHz | 22.38 nV/rtHz | 5.39 uV | -5.93 .. 5.64 uV |
+| ss_cold | 39.999 dB | 18.82 nV/rtHz | 13.5 kHz | 19.87 nV/rtHz | 5.20 uV | -5.61 .. 5.31 uV |
+| ff_hot | 40.000 dB | 23.39 nV/rtHz | 22.1 kHz | 25.50 nV/rtHz | 5.96 uV | -6.82 .. 6.64 uV |
+
+The model's offset spread comes from six mismatch dies a corner and is rough. ota1's own offset,
+through a clock duty drawn within 50 +- 0.1 %, and the cascodes dominate it; the chopper charges
+are negligible. Below about
+30 kHz the held noise density is the bias network's, so the white level and the 1/f corner are
+fitted from 20 kHz to 200 kHz, and the corner is mostly that tail.
+
+## Datasheet and curves
+
+doc/datasheet.md is the macro's reference manual: pins, electrical characteristics over the corners
+and dies of the whole run, the trim procedure, the application circuit and typical curves.
+`make curves` runs the sweeps that CI does not make (closed-loop gain and noise against frequency,
+gm*UT/ID and IMON against temperature, IMON against trim code) at typical and draws doc/*.png from
+them and from a whole run (RUN=build/signoff/ccia by default); it needs matplotlib, which CI does
+not use.
+
+## Logic
+
+clkgen is the macro's only logic and is built from sg13_hv transistors. The kit's standard cells are
+1.2 V thin-oxide devices and would need a second supply and level shifters inside the macro, so
+nothing is synthesised, and the Icarus and OpenROAD parts of the sign-off have nothing to judge.

@@ -1,6 +1,6 @@
 # CI time
 
-Measured in the clean-clone run of `.ci/run` named in the README (commit e2d9ad9, 2026-12-26,
+Measured in the clean-clone run of `.ci/run` named in the README (commit 4976b12, 2026-12-26,
 empty HOME): 8 cores, one ngspice thread a run, core extracted from its layout (capacitance only),
 the other blocks as schematics. "Wall s a run" is the time from a run's deck being written to the
 last file of its folder being closed while eight runs shared the eight cores, so it stands for CPU
@@ -9,27 +9,32 @@ same way as the run of c3adae7 that the last column compares with.
 
 | bench | runs | chop periods a run | power-ups a run | wall s a run (mean) | longest | run-seconds | c3adae7 |
 |---|---|---|---|---|---|---|---|
-| dc | 51 | 18 a zero-input point, 20 a +-10 mV point: 54 (mismatch), 18 (offset_ss_36), 94 (nominal) | 1 to 3 | 148.4 | 259.3 | 7571 | 9067 |
-| duty | 6 | 36 | 2 | 105.3 | 106.5 | 632 | 843 |
-| gain | 3 | 315 | 1 | 705.5 | 725.1 | 2116 | 2380 |
-| glitch | 3 | 6 | 1 | 33.2 | 33.6 | 100 | 136 |
-| ic | 6 | 0 | 2, and one more in each AC sweep | 56.9 | 58.5 | 341 | 535 |
-| noise | 3 | 0 | 1, and one more in the noise analysis | 28.9 | 29.3 | 87 | 128 |
-| release | 6 | 27 (supply ramp inside the run) | 0 | 59.7 | 61.3 | 358 | - |
+| dc | 51 | 18 a zero-input point, 20 a +-10 mV point: 54 (mismatch), 18 (offset_ss_36), 94 (nominal) | 1 to 3 | 148.8 | 260.3 | 7587 | 9067 |
+| duty | 6 | 36 | 2 | 105.4 | 106.8 | 632 | 843 |
+| gain | 3 | 315 | 1 | 705.6 | 727.6 | 2117 | 2380 |
+| glitch | 3 | 6 | 1 | 33.3 | 34.0 | 100 | 136 |
+| ic | 6 | 0 | 2 (the corner's temperature and 27 C) | 28.8 | 29.2 | 173 | 535 |
+| model | 6 | 11 in the ripple transient | 3 (ac, noise, ripple transient), 1 for model_gain | 54.0 | 84.1 | 324 | - |
+| noise | 3 | 0 | 1 | 14.6 | 14.8 | 44 | 128 |
+| release | 6 | 27 (supply ramp inside the run) | 0 | 59.7 | 61.6 | 358 | - |
 | rnoise | 3 | 0 | 0 | 0.1 | 0.1 | 0 | 0 |
-| rules | 3 | - | - | 1.9 | 1.9 | 6 | 6 |
-| stab | 15 | 0 | 1, and one more in each AC sweep | 77.1 | 88.0 | 1157 | 2172 |
-| startup | 3 | 205 (supply ramps inside the run) | 0 | 408.0 | 415.8 | 1224 | 2396 |
-| supply | 1 | 10 | 1 | 44.6 | 44.6 | 45 | 54 |
-| trim | 39 | 0 | 0 (three 350 us supply ramps of the reference alone) | 18.0 | 18.5 | 703 | 1310 |
+| rules | 3 | - | - | 2.0 | 2.0 | 6 | 6 |
+| stab | 15 | 0 | 4 (the corner, one a loop), 2 (bw_drift), 1 (pm_ref_code0, pm_ref_code31) | 29.3 | 58.9 | 440 | 2172 |
+| startup | 3 | 205 (supply ramps inside the run) | 0 | 411.6 | 418.9 | 1235 | 2396 |
+| supply | 1 | 10 | 1 | 44.8 | 44.8 | 45 | 54 |
+| trim | 39 | 0 | 0 (three 350 us supply ramps of the reference alone) | 18.0 | 18.9 | 702 | 1310 |
 | wake | 3 | 0 | 0 | 6.1 | 6.1 | 18 | 22 |
-| all | | | | | | 14,357 | 19,048 |
+| all | | | | | | 13,781 | 19,048 |
 
-The runs add up to 14,357 run-seconds against 19,048 in the run of c3adae7, a cut of 24.6 %, which
-is 71 run-seconds short of a quarter. The wall time of the spec check fell from 2429 s to 1814 s
-(25.3 %), the faults check took 247 s, core's configuration about 60 s, and the whole `.ci/run`
-35 min 4 s. It stays below the 60 min limit and misses the 30 min aim. The shortfall stands in
-signoff/pending.
+The runs add up to 13,781 run-seconds against 19,048 in the run of c3adae7, a cut of 27.7 %, with
+the model bench, which came later, counted in. Without it they add up to 13,457 run-seconds, a cut
+of 29.4 %. The spec check's wall time was 1733 s against 2429 s (28.7 %), the faults check took
+252 s, core's configuration about 30 s, and the whole `.ci/run` 33 min 32 s. It stays below the 60
+min limit and misses the 30 min aim.
+
+The benches that no cut touched ran about 5 % slower in the clean-clone run of 68fecc3 than in
+this one and in the run of e2d9ad9 (dc 7961 run-seconds against 7587 and 7571), on the same
+machine with the same decks, so a single run's total is good to about that much.
 
 ## Where the time goes
 
@@ -38,14 +43,20 @@ power-up (optran and op) about 21 s of it, so a third. The rest is the chopping 
 cost follows the number of chop periods more than the step limit: with 100 ns in place of 50 ns
 the same run took 9 % less. With KLU the run took seven times longer. These were copies of the dc
 deck that signoff wrote for ss_cold, run with ngspice alone, two or three at a time, on 2026-12-26.
+Power-up steps of 200 ns in place of 100 ns made the dc bench at tt with two mismatch dies only 6 %
+faster (`signoff sim signoff/ccia.toml dc --corner tt --samples 2 --at pustep=200n`, 4 min 10 s
+against 4 min 25 s for its runs, both sets at once), so the power-up step was left alone.
 
-Every `ac` and `noise` analysis computes its operating point again, and with optran that is a
-whole transient power-up: the log of the stab run at tt shows five transient operating points, one
-for its `op` and one for each of its four sweeps, each about 14 s by the times of the files it
-wrote, and an ic run has four. Halving
-the points of the stab sweeps saved no time, which is how this was found. The figures do not
-depend on it, but each of these power-ups is one more chance of a stop, and they are the next cut:
-about 700 run-seconds in the stab and ic benches. Both stand in signoff/pending.
+Every `ac` and `noise` analysis of ngspice solves its operating point again, and with optran that
+is a whole transient power-up of about 14 s at tt. An ac solution overwrites the last operating
+point, and ngspice's noopac option serves linear circuits only. A Newton operating point started
+from the last one (`optran 1 0 0`) and one started from .nodeset lines written by `wrnodev` both
+turned NaN at their first iteration. So each analysis keeps the point it solves (`option
+keepopinfo` writes it as op1, op2, ...), and the benches read their checks there in place of a
+separate `op` before it: a stab run at a corner powers up four times, once for each loop, and an
+ic run once at each temperature. The stab runs of bw_drift measure the main loop alone and those of
+pm_ref_code0 and pm_ref_code31 the reference's loop alone. Before these two cuts a stab run powered
+up five or six times, an ic run four and a noise run twice.
 
 ## Cuts
 
@@ -64,7 +75,11 @@ than the bench's own settledness bound (1 uV at the input for dc and duty, 0.1 %
   when the hold timer runs out, by 300 us at 27 C.
 - release_vg reads the corner runs of the dc bench, in place of two runs of its own.
 - The stab sweeps take 25 points a decade in place of 50 (the margins move by at most 0.03 deg),
-  which saved no time for the reason above.
+  which saved no time, because the power-ups dominate.
+- stab, ic and noise run no `op` of their own before an ac or noise analysis, and read the analysis'
+  own operating point (4a6e7d8). Every figure at tt stayed the same to the last printed digit.
+- A stab run measures only the loops its row reads (3d02766). The margins and bw_drift at tt and at
+  the nine crossings stayed the same to the last printed digit.
 
 Tried and not taken: each dc point settling for 110 us in place of 140 us. Six of the 24 dies at
 ss_cold (offset and offset_ss_36) then still moved by 1.43 to 1.62 uV between the two windows, and
