@@ -8,9 +8,11 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from ccia import curves  # noqa: E402
 from ccia.curves import CurveError  # noqa: E402
+from ccia.waves import WaveError  # noqa: E402
 
 RUN = Path(__file__).resolve().parent / "cases" / "curves_run"
 LOGS = RUN / "logs"
+RIPPLE_BAD = RUN / "ripple_bad"
 
 
 class Figures(unittest.TestCase):
@@ -76,6 +78,48 @@ class Dies(unittest.TestCase):
             curves.three_sigma([2.0])
         with self.assertRaisesRegex(CurveError, "no spread"):
             curves.three_sigma([2.0, float("nan")])
+
+
+class Ripple(unittest.TestCase):
+    # each case's output is a triangle of known peak, whose fundamental is 8 peak / pi^2
+    def test_known_corners(self):
+        points = curves.ripple_corners(RUN / "model")
+        self.assertEqual(list(points), ["tt", "ss_cold", "ff_hot"])
+        for corner, peak, error, inject in (("tt", 10.0, 6.0, 100.0), ("ss_cold", 8.0, -4.0, 92.5),
+                                            ("ff_hot", 12.0, 15.0, 110.3)):
+            with self.subTest(corner):
+                p = points[corner]
+                tran = 8 * peak / math.pi ** 2
+                self.assertAlmostEqual(p["tran_mv"], tran, delta=1e-4 * tran)
+                self.assertAlmostEqual(p["model_mv"], tran * (1 + error / 100), delta=1e-4)
+                self.assertAlmostEqual(p["error_pct"], error, delta=0.01)
+                self.assertEqual(p["inject_na"], inject)
+                self.assertAlmostEqual(p["window"], 90e-6, delta=1e-12)
+
+    def test_model_above_and_below(self):
+        points = curves.ripple_corners(RUN / "model")
+        self.assertGreater(points["tt"]["model_mv"], points["tt"]["tran_mv"])
+        self.assertLess(points["ss_cold"]["model_mv"], points["ss_cold"]["tran_mv"])
+
+    def test_refused(self):
+        for case, error, reason in (
+                ("no_record", WaveError, "cannot read"),
+                ("garbled_record", WaveError, "not a number"),
+                ("doubled", CurveError, "record's fundamental"),
+                ("swapped", CurveError, "record's fundamental"),
+                ("short_record", CurveError, "record's fundamental"),
+                ("error_sign", CurveError, "ripple_err_pct"),
+                ("no_model_figure", CurveError, "no ripple_model_mv"),
+                ("printed_twice", CurveError, "printed twice"),
+                ("no_current", CurveError, "injected fundamental")):
+            with self.subTest(case), self.assertRaisesRegex(error, reason):
+                curves.ripple_corner(RIPPLE_BAD / case)
+
+    def test_missing_corner_refused(self):
+        with self.assertRaisesRegex(CurveError, "tt/command.log: cannot read"):
+            curves.ripple_corners(RIPPLE_BAD)
+        with self.assertRaisesRegex(CurveError, "no such run folder"):
+            curves.ripple_corners(RUN / "no_model")
 
 
 if __name__ == "__main__":

@@ -8,12 +8,20 @@ from pathlib import Path
 
 import numpy as np
 
-from ccia import trim, waves
+from ccia import measure, trim, waves
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 WIDTH_IN, DPI = 8.0, 100
 CORNERS = ("tt", "ss_cold", "ff_hot")
 F_CHOP = 100e3
+
+# model bench: the ripple is read over the record's last two chop periods, as the bench reads it
+RIPPLE_FIGURES = ("ripple_model_mv", "ripple_tran_mv", "ripple_quiet_mv", "ripple_err_pct", "inject_na",
+                  "inject_check_pct")
+RIPPLE_PERIODS = 2
+RIPPLE_AGREE = 0.005
+RIPPLE_ERR_AGREE = 0.05
+RIPPLE_BOUND = 0.2
 
 
 class CurveError(ValueError):
@@ -99,6 +107,56 @@ def three_sigma(values):
         raise CurveError(f"{values.size} dies or a non-finite value: no spread")
     mean, sigma = values.mean(), values.std(ddof=1)
     return mean - 3 * sigma, mean + 3 * sigma
+
+
+def ripple_corner(folder):
+    """One corner's run of the model bench: its OUTP - OUTN record and the ripple it printed.
+
+    Over the record's last two chop periods, the fundamentals of vout and of the injected current
+    must match the printed ripple_tran_mv and inject_na, and the printed error must follow from
+    the two printed ripples.
+    """
+    folder = Path(folder)
+    printed = figures(folder / "command.log")
+    missing = [name for name in RIPPLE_FIGURES if name not in printed]
+    if missing:
+        raise CurveError(f"{folder}: no {' '.join(missing)}")
+    for name in ("ripple_tran_mv", "ripple_model_mv", "inject_na"):
+        if not printed[name] > 0:
+            raise CurveError(f"{folder}: {name} is {printed[name]:g}, expected above zero")
+    w = waves.read_wrdata(folder / "model_ripple.txt", ["vout", "inject"], x="time")
+    t, vout = w["time"], w["vout"]
+
+    window = t[-1] - RIPPLE_PERIODS / F_CHOP
+    try:
+        tran = measure.fundamental(t, vout, F_CHOP, window, RIPPLE_PERIODS).amplitude * 1e3
+        inject = measure.fundamental(t, w["inject"], F_CHOP, window, RIPPLE_PERIODS).amplitude * 1e9
+    except measure.MeasureError as err:
+        raise CurveError(f"{folder}: {err}") from None
+    if abs(tran / printed["ripple_tran_mv"] - 1) > RIPPLE_AGREE:
+        raise CurveError(f"{folder}: the record's fundamental is {tran:.4f} mV, "
+                         f"ripple_tran_mv {printed['ripple_tran_mv']:g} mV")
+
+    # the bench prints the square's level from the path alone and the transient's deviation from it
+    expected = 4 / math.pi * printed["inject_na"] * (1 + printed["inject_check_pct"] / 100)
+    if abs(inject / expected - 1) > RIPPLE_AGREE:
+        raise CurveError(f"{folder}: the record's injected fundamental is {inject:.3f} nA, "
+                         f"{expected:.3f} nA from inject_na and inject_check_pct")
+    error = 100 * (printed["ripple_model_mv"] / printed["ripple_tran_mv"] - 1)
+    if abs(error - printed["ripple_err_pct"]) > RIPPLE_ERR_AGREE:
+        raise CurveError(f"{folder}: ripple_err_pct {printed['ripple_err_pct']:g} against "
+                         f"{error:.3f} % from the two ripples")
+    return {"time": t, "vout": vout, "window": window, "tran_mv": tran,
+            "model_mv": printed["ripple_model_mv"], "quiet_mv": printed["ripple_quiet_mv"],
+            "error_pct": error, "inject_na": printed["inject_na"]}
+
+
+def ripple_corners(folder):
+    """ripple_corner of every corner's nominal run of the model bench; a missing corner is refused."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise CurveError(f"{folder}: no such run folder")
+    return {corner: ripple_corner(folder / corner) for corner in CORNERS}
 
 
 # drawing
@@ -244,6 +302,42 @@ def draw_startup(run, out, label):
     _save(fig, out, f"{label}, startup bench at tt: 10 mV bridge, chopping, extracted core")
 
 
+def draw_ripple(folder, out, label):
+    points = ripple_corners(folder)
+    plt = _pyplot()
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(WIDTH_IN, 5.6), height_ratios=(3, 2))
+    for k, (corner, p) in enumerate(points.items()):
+        top.plot(p["time"] * 1e6, p["vout"] * 1e3, color=f"C{k}", lw=0.6, label=corner)
+    window = min(p["window"] for p in points.values())
+    top.axvspan(window * 1e6, max(p["time"][-1] for p in points.values()) * 1e6, color="0.9", zorder=0)
+    top.set_xlabel("time (us)")
+    top.set_ylabel("OUTP - OUTN (mV)")
+    top.set_title("whole amplifier chopping, before and after the square current into o1p starts "
+                  "(shaded: window of the fundamental)", fontsize=9)
+    top.grid(True, lw=0.3)
+    top.legend(fontsize=7, loc="lower left")
+
+    x = np.arange(len(points))
+    tran = np.array([p["tran_mv"] for p in points.values()])
+    modelled = np.array([p["model_mv"] for p in points.values()])
+    bottom.bar(x - 0.18, tran, 0.34, color="C0", label="transistors")
+    bottom.bar(x + 0.18, modelled, 0.34, color="C1", label="model")
+    bottom.vlines(x + 0.18, (1 - RIPPLE_BOUND) * tran, (1 + RIPPLE_BOUND) * tran, color="0.3", lw=1.2,
+                  label=f"transistors +- {100 * RIPPLE_BOUND:.0f} %")
+    for k, p in enumerate(points.values()):
+        bottom.text(k + 0.18, (1 + RIPPLE_BOUND) * p["tran_mv"], f" {p['error_pct']:+.1f} %",
+                    fontsize=8, va="bottom", ha="center")
+    ticks = [f"{corner}\n{p['inject_na']:.1f} nA square" for corner, p in points.items()]
+    bottom.set_xticks(x, ticks, fontsize=8)
+    bottom.set_xlim(-0.6, len(points) - 0.4)
+    bottom.set_ylim(0, 1.45 * (1 + RIPPLE_BOUND) * tran.max())
+    bottom.set_ylabel("100 kHz fundamental (mV)")
+    bottom.grid(True, axis="y", lw=0.3)
+    bottom.legend(fontsize=7, loc="upper left", ncol=3)
+    _save(fig, out, f"{label}, model bench: transient of the whole amplifier (extracted core) "
+                    "and the model's ripple")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ccia.curves", description=__doc__)
     parser.add_argument("--run", type=Path, default=Path("build/signoff/ccia"),
@@ -268,6 +362,7 @@ def main(argv=None):
         lambda: draw_temperature(curves / "ic" / "spec" / "ic", imon, out / "temperature.png", curves_label),
         lambda: draw_trim(curves / "imon_code" / "spec" / "imon", out / "trim_code.png", curves_label),
         lambda: draw_startup(run, out / "startup.png", run_label),
+        lambda: draw_ripple(run / "model", out / "ripple.png", run_label),
     ]
     failed = 0
     for step in steps:

@@ -253,8 +253,8 @@ doc/datasheet.md is the macro's reference manual: pins, electrical characteristi
 and dies of the whole run, the trim procedure, the application circuit and typical curves.
 `make curves` runs the sweeps that CI does not make (closed-loop gain and noise against frequency,
 gm*UT/ID and IMON against temperature, IMON against trim code) at typical and draws doc/*.png from
-them and from a whole run (RUN=build/signoff/ccia by default); it needs matplotlib, which CI does
-not use.
+them and from a whole run (RUN=build/signoff/ccia by default), the ripple of transistors and model
+(doc/ripple.png) from that run's model bench included; it needs matplotlib, which CI does not use.
 
 ## Logic
 

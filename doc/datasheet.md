@@ -74,10 +74,12 @@ VDD 3.0 V to 3.6 V, -55 C to 125 C, 1 kOhm source resistance each side, 10 pF on
 27 C), ss_cold (ss, 3.0 V, -55 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs).
 Mismatch rows draw 12 dies at each corner.
 
-Every figure comes from the CI run of 68fecc3, the clean-clone run of `.ci/run` on 2026-12-26 with a
-whole `signoff run` of signoff/ccia.toml. core is simulated from the netlist extracted from its
-layout (capacitance only), and iref, clkgen and ota2 are schematics. No figure of the table comes
-from the model. The last column names the row of signoff/ccia.toml whose values in that run's
+Every figure comes from the CI run of 4976b12, the clean-clone run of `.ci/run` at commit 4976b12
+on 2026-12-26 with an empty HOME and a whole `signoff run` of signoff/ccia.toml. The rows of IMON
+after trim simulate the reference alone as a schematic. Every other row simulates the whole
+amplifier, in which core is the netlist extracted from its layout (capacitance only) and iref,
+clkgen and ota2 are schematics. No figure of this table comes from the model, whose figures follow
+in their own tables. The last column names the row of signoff/ccia.toml whose values in that run's
 spec/values.csv give the figures, or the printed figure and bench where no row holds it. Min and max
 are the least and greatest over the corners, conditions and dies of that row, and typ is the tt
 value.
@@ -101,13 +103,76 @@ value.
 | gm UT/ID of the input pair | 27 C | | 0.394 | | | gm_ut_id_27 of the ic bench |
 | gm UT/ID against 27 C | -55 C and 125 C | | | 5.05 | % | ic_drift |
 | IMON after trim | 27 C, each process corner | -0.71 | 0.00 | 0.59 | % | iref_trim |
-| IMON after trim | 27 C, 12 dies at each corner | -1.39 | | 1.08 | % | iref_trim_mismatch (35 of 36 dies) |
+| IMON after trim | 27 C, 12 dies at each corner | -1.39 | | 1.09 | % | iref_trim_mismatch (35 of 36 dies) |
 | IMON at the end of start-up | code 16, untrimmed, 1 us and 1 ms ramps | 6.32 | 10.02 | 15.13 | uA | startup_iref |
 | start-up time | supply at 90 % until the output stays within 1 %, 10 mV input | 224 | 254 | 294 | us | startup_time |
 
 The offset is untrimmed. The specification's limits are 25 uV of offset, 40 +- 0.5 dB of gain, 40
 nV/rtHz of noise, 5 % of IMON after trim, 15 % of inversion-level drift, 90 dB of CMRR and 300 uA of
 supply current, and the table of results in the README states each row's state.
+
+### Error model
+
+python/ccia/model.py describes the amplifier by its equations. The closed-loop gain follows from
+Cin, Cfb, the rest of the virtual node's capacitance (Cp) and the open-loop gain. The chop ripple is
+a square current at o1p and o1n integrated by ota2's Miller stage, with its nulling zero and load
+pole. The residual offset sums the charge per edge of each chopper, ota1's offset times (2D - 1) and
+the fold cascodes, and the chopped noise density is the held density with its 1/f part moved to the
+odd harmonics of the chop frequency. The model bench simulates every parameter at the corner being
+judged: the whole amplifier with CLK held, core alone biased from the whole amplifier's currents,
+ota2 alone, and the three choppers alone.
+
+The bench also drives a square current locked to CLK, about 100 nA from a floating source through
+two strings of the kit's rppd, into o1p and out of o1n. The model predicts the 100 kHz fundamental of
+OUTP - OUTN from that current, and a transient of the whole amplifier measures it. Row model_ripple
+holds the model within 20 % of the transistors, and row model_gain holds the model's gain to 40 +-
+0.5 dB. The table comes from the model bench of the CI run of 4976b12. In the view column,
+"extracted core" is a run with core extracted from its layout and the other blocks as schematics,
+and "model" is an equation of python/ccia/model.py on those parameters.
+
+| quantity | tt | ss_cold | ff_hot | unit | view |
+|---|---|---|---|---|---|
+| Cin, a side | 9.794 | 10.75 | 8.837 | pF | extracted core |
+| Cfb, a side | 97.94 | 107.5 | 88.37 | fF | extracted core |
+| Cp, rest of the virtual node | 0.567 | 0.557 | 0.581 | pF | extracted core |
+| gm1, one input device | 156.1 | 138.2 | 169.1 | uS | extracted core |
+| conductance at a fold node | 0.466 | 0.360 | 0.595 | uS | extracted core |
+| open-loop gain at 100 Hz, CLK held | 81.90 | 80.02 | 83.50 | dB | extracted core |
+| gm2, one driver | 15.61 | 14.02 | 15.70 | uS | ota2 schematic |
+| Cc, Miller capacitor | 19.83 | 21.78 | 17.87 | pF | ota2 schematic |
+| nulling resistor | 127.4 | 138.6 | 117.0 | kOhm | ota2 schematic |
+| closed-loop gain (model_gain) | 39.9995 | 39.9994 | 39.9996 | dB | model |
+| white noise, fitted from 20 kHz to 200 kHz | 20.75 | 18.82 | 23.39 | nV/rtHz | model |
+| 1/f corner, same fit | 19.1 | 13.5 | 22.1 | kHz | model |
+| injected square current | 101.0 | 92.51 | 110.3 | nA | injection path alone (kit rppd) |
+| ripple, 100 kHz fundamental of OUTP - OUTN | 23.02 | 20.13 | 26.00 | mV | extracted core |
+| ripple, 100 kHz fundamental of OUTP - OUTN | 24.40 | 21.36 | 27.08 | mV | model |
+| model against transistors (model_ripple) | +6.00 | +6.12 | +4.12 | % | model against extracted core |
+
+The model's gain lies 0.04 dB above the closed-loop gain that the transistors read in the table of
+electrical characteristics (39.956 dB at tt).
+
+### Long records of the model
+
+`make model-long` runs the model bench on the nominal die and on six mismatch dies at each corner,
+outside CI. From these runs the model writes a one-second output record with seeded noise at each
+corner, its spectrum, and the residual offset of 2000 seeded dies. Each seeded die draws the chopper
+charges, ota1's offset and the cascode thresholds from normal distributions with the spread of the
+six mismatch dies, and its clock duty uniformly within 50 +- 0.1 %. The offset 3 sigma is the
+absolute mean plus three standard deviations, and the ripple is the 100 kHz fundamental of OUTP -
+OUTN that ota1's offset of the record's die produces. Every figure of the table is the model's, from
+make model-long on 4976b12.
+
+| corner | gain (dB) | white (nV/rtHz) | 1/f corner (kHz) | chopped at 100 Hz (nV/rtHz) | record 10 Hz to 1 kHz (nV/rtHz) | offset sigma (uV) | offset 3 sigma (uV) | largest of 2000 dies (uV) | ripple of the record's die (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 40.000 | 20.75 | 19.1 | 22.38 | 22.81 | 1.796 | 5.393 | 7.822 | 17.64 |
+| ss_cold | 39.999 | 18.82 | 13.5 | 19.87 | 20.14 | 1.720 | 5.198 | 8.314 | 21.98 |
+| ff_hot | 40.000 | 23.39 | 22.1 | 25.50 | 25.61 | 1.968 | 5.964 | 7.829 | 18.16 |
+
+The transistors' offset row reads 5.93 uV, 5.61 uV and 6.82 uV on the larger side of mean -+ 3 sigma
+at tt, ss_cold and ff_hot, and the model's 3 sigma lies 7 % to 13 % below these. The model's spread
+rests on six dies a corner and is rough. ota1's own offset, through the clock duty, and the cascodes
+dominate it, while the chopper charges are negligible.
 
 ## Production trim
 
@@ -122,14 +187,17 @@ whose predicted current is nearest 10.0 uA is programmed.
 At wafer sort, each die is powered at 3.3 V and 27 C with the code applied on TRIM4..TRIM0, and IMON
 is held between 0.5 V and VDD - 1 V (the benches hold it at 1.0 V). IMON settles within 300 us of
 the supply ramp, so the trim bench powers the die up afresh at each code and reads the mean current
-from 300 us to 350 us. The two readings, in amperes, are passed to the procedure:
+from 300 us to 350 us. The two readings, in amperes, are passed to the procedure. For example, the
+nominal tt die of the CI run of 4976b12 read 8.2619 uA at code 8 and 11.8507 uA at code 24:
 
-    PYTHONPATH=python python3 -m ccia.trim --code-a 8 --imon-a 8.25887e-6 --code-b 24 --imon-b 1.18718e-5
+    PYTHONPATH=python python3 -m ccia.trim --code-a 8 --imon-a 8.2619e-6 --code-b 24 --imon-b 1.18507e-5
 
 It prints the code on standard output and the fitted die on standard error:
 
     code = 16
-    x16 = 3.23998, A = 2.4891e-06 A, predicted 10.0000 uA
+    x16 = 3.25641, A = 2.4421e-06 A, predicted 9.9916 uA
+
+The trim bench then read 10.0002 uA at code 16.
 
 | exit | meaning | standard output |
 |---|---|---|
@@ -141,12 +209,17 @@ It prints the code on standard output and the fitted die on standard error:
 A die with exit 3 is out of the trim range and must be treated as a reject. A refused measurement
 gives no code. For example, a current written with its unit:
 
-    $ PYTHONPATH=python python3 -m ccia.trim --code-a 8 --imon-a 8.25887e-6 --code-b 24 --imon-b "11.8718 uA"
-    trim: imon b: not a number: '11.8718 uA'
+    $ PYTHONPATH=python python3 -m ccia.trim --code-a 8 --imon-a 8.2619e-6 --code-b 24 --imon-b "11.8507 uA"
+    trim: imon b: not a number: '11.8507 uA'
 
 Missing, non-numeric, non-finite, zero or negative currents, equal codes, codes outside 0 to 31,
 currents that do not rise from code 8 to code 24, and ratios that no x16 between 2.22 and 10 can
-give are refused in the same way.
+give are refused in the same way. A current outside 1 uA to 100 uA is refused as well, because it
+is no reading of this reference in amperes. This catches a record written in microamperes or with
+decimal commas:
+
+    $ PYTHONPATH=python python3 -m ccia.trim --code-a 8 --imon-a 8.2619 --code-b 24 --imon-b 11.8507
+    trim: imon at code 8 is 8.262 A: outside 1e-06..0.0001 A, not a reading of this reference in amperes
 
 The 32 codes span 0.665 to 1.362 times the current at code 16 (x16 nominal), so a die can be trimmed
 when its untrimmed IMON at code 16 lies between 7.34 uA and 15.0 uA. One code moves the current by
@@ -154,10 +227,11 @@ when its untrimmed IMON at code 16 lies between 7.34 uA and 15.0 uA. One code mo
 error. The procedure's test cases draw seeded noise on both readings (200 draws a die). With 0.3 %
 rms the trimmed current stays within 2 % of 10.0 uA on every die, but a die within one code of
 either end of the range is now and then flagged as out of range. With 1 % rms the error reaches 2.3
-% at mid-range and 4.6 % next to code 0, so the tester must read IMON to 0.3 % or better. Currents
-must be given in amperes, because a record in microamperes is not refused but flagged as out of
-range at code 0. In the run of the table, the dies of the three corners took codes 9 to 21 and
-fitted x16 from 3.13 to 3.44.
+% at mid-range and 4.6 % next to code 0, so the tester must read IMON to 0.3 % or better. Near the
+procedure's upper bound of x16 the ratio of the two currents hardly moves, so a die with x16 near 9
+is refused when its two readings are skewed by 0.2 %. Such a die lies far outside the spread of
+this design. In the CI run of 4976b12, the dies of the three corners took codes 9 to 21 and fitted
+x16 from 3.13 to 3.44.
 
 ## Application
 
@@ -179,45 +253,54 @@ near 0.12 V for about 0.1 s.
 Each curve names its run and whether it comes from the extracted core, a schematic or the model. The
 curves are drawn by `python3 -m ccia.curves` (python/ccia), which `make curves` runs after its own
 sweeps at tt into build/curves. The sweeps use the benches of curves/ccia.toml and the ic bench of
-signoff/ccia.toml.
+signoff/ccia.toml. The other curves are read from the run folders of the CI run of 4976b12.
 
 ![closed-loop gain](gain.png)
 
 Closed-loop gain, |v(OUTP, OUTN)| over the bridge voltage, from the transfer that the .noise
-analysis of the sweep bench reports with CLK held (`make curves` on the cells of 68fecc3, extracted
-core). The bias network's high-pass lies below 0.1 Hz, the lower end of the sweep.
+analysis of the sweep bench reports with CLK held (`make curves` on 4976b12, extracted core). The
+bias network's high-pass lies below 0.1 Hz, the lower end of the sweep.
 
 ![input noise](noise.png)
 
-Input-referred noise density with CLK held, from the same .noise analysis (`make curves` on the
-cells of 68fecc3, extracted core). At 100 kHz it reads the noise row's typical value. Below about 30
-kHz the held density rises about tenfold a decade, which the demodulator moves to the chop frequency
-when CLK runs. The second line is the model's chopped density (python/ccia/model.py), whose white
-level and 1/f corner are fitted to the held density from 20 kHz to 200 kHz, the band that the
-demodulator brings to baseband. Both lines are estimates.
+Input-referred noise density with CLK held, from the same .noise analysis (`make curves` on
+4976b12, extracted core). At 100 kHz it reads the noise row's typical value. Below about 30 kHz the
+held density is the bias network's noise integrated on the virtual nodes, and below 1 kHz it rises
+about tenfold a decade. The demodulator moves it to the chop frequency when CLK runs. The second
+line is the model's chopped density, whose white level and 1/f corner are fitted to the held density
+from 20 kHz to 200 kHz, the band that the demodulator brings to baseband. Both lines are estimates.
 
 ![offset](offset.png)
 
 Residual input offset of every mismatch die at each corner, at ss_cold with 3.6 V, and at the two
-duty limits, with mean -+ 3 sigma (CI run of 68fecc3, dc and duty benches, extracted core). The
+duty limits, with mean -+ 3 sigma (CI run of 4976b12, dc and duty benches, extracted core). The
 dashed lines are the specification's 25 uV.
 
 ![temperature](temperature.png)
 
 gm UT/ID of the input pair (ic bench, whole amplifier, extracted core) and IMON at code 16 (imon
-bench, reference alone, schematic) against temperature at tt (`make curves` on the cells of
-68fecc3). IMON follows the constant-IC bias, which rises with temperature, while gm UT/ID stays
-within the ic_drift figure of the table.
+bench, reference alone, schematic) against temperature at tt (`make curves` on 4976b12). IMON
+follows the constant-IC bias, which rises with temperature, while gm UT/ID stays within the
+ic_drift figure of the table.
 
 ![trim code](trim_code.png)
 
-IMON against trim code at 27 C (imon bench, reference alone, schematic, `make curves` on the cells
-of 68fecc3), with the trim law that the procedure fits to codes 8 and 24.
+IMON against trim code at 27 C (imon bench, reference alone, schematic, `make curves` on 4976b12),
+with the trim law that the procedure fits to codes 8 and 24.
 
 ![start-up](startup.png)
 
 Supply, differential output and IMON after supply ramps of 1 us and 1 ms with 10 mV on the bridge
-(CI run of 68fecc3, startup bench at tt, extracted core).
+(CI run of 4976b12, startup bench at tt, extracted core).
+
+![chop ripple](ripple.png)
+
+Chop ripple of the model against the transistors (CI run of 4976b12, model bench at each corner,
+extracted core and model). The upper plot is OUTP - OUTN of the whole amplifier, chopping, before
+and after the bench's square current starts to flow into o1p and out of o1n. The lower plot compares
+the 100 kHz fundamental of that record over its last two chop periods, which is shaded above, with
+the model's at the same current, and the bars mark the 20 % of row model_ripple about the
+transistors' value. The model lies 4.1 % to 6.1 % above the transistors.
 
 ## Logic
 
@@ -230,9 +313,13 @@ row fold_glitch holds its make-before-break demodulator phases.
 ## Not measured
 
 - Noise with the choppers running. ngspice has no periodic noise analysis, so the noise row and the
-  noise curve are .noise with CLK held, and the chopped density is the model's.
-- The model's output ripple against the transistors (row model_ripple), which was not built in the
-  run of the table and stands in signoff/pending, so no figure of the model is in the table.
+  noise curve are .noise with CLK held, and the chopped density is the model's estimate only. Below
+  about 30 kHz the held density is the bias network's, so the model's white level and 1/f corner
+  are fitted from 20 kHz to 200 kHz, and the fitted corner is mostly the tail of that network's
+  noise.
+- The model's residual offset and chopped noise are held to no transistor run. Only its gain
+  (model_gain) and its chop ripple (model_ripple) are rows, and its offset spread rests on six
+  mismatch dies a corner.
 - iref_trim_mismatch covers 35 of its 36 dies, because ngspice stopped one die in the kit's MOS
   model (Design failures, "Runs that ngspice stopped, trapped"). The same die with 45 ns steps reads
   +0.401 %.
