@@ -23,8 +23,9 @@ Con outn 0 10p
 
 .control
 optran 0 0 0 $&pustep 400u 0
-* the noise analysis solves its own operating point (the transient power-up); a closed power-up
-* switch would short the input, and vn_nv would read tens of times too high
+* the noise analysis solves its own operating point (the transient power-up), so the power-up
+* clamps are checked through the gain: 21-23 dB at 100 kHz at the corners, -121 dB with hold and
+* holdi forced high at tt
 noise v(outp,outn) vsig lin 1 100k 100k
 setplot noise1
 let vn_nv = 1e9 * inoise_spectrum
@@ -33,5 +34,9 @@ let gain_db = 20 * log10(onoise_spectrum / inoise_spectrum)
 echo "vn_nv = $&vn_nv"
 echo "vn_out_nv = $&vout_nv"
 echo "gain_100k_db = $&gain_db"
+if gain_db < 10
+  echo "error: no gain at 100 kHz ($&gain_db dB): the power-up clamps are closed at the operating point"
+  quit 1
+end
 .endc
 .end
