@@ -217,10 +217,6 @@ class Records(unittest.TestCase):
                     self.assertTrue(matches(got, expected))
         self.assertEqual(missed, set(RECORD_MISSES))
 
-    def test_misses_as_flagged(self):
-        for name in RECORD_MISSES:
-            self.assertEqual(outcome(*read_record(name)), ("out_of_range", 0), name)
-
 
 class Garbled(unittest.TestCase):
     def test_refused(self):

@@ -56,7 +56,9 @@ keepopinfo` writes it as op1, op2, ...), and the benches read their checks there
 separate `op` before it: a stab run at a corner powers up four times, once for each loop, and an
 ic run once at each temperature. The stab runs of bw_drift measure the main loop alone and those of
 pm_ref_code0 and pm_ref_code31 the reference's loop alone. Before these two cuts a stab run powered
-up five or six times, an ic run four and a noise run twice.
+up five or six times, an ic run four and a noise run twice. The four power-ups of a stab run at a
+corner, about 14 s each at tt, are the price of one deck for four loops, and the bench keeps them.
+They are a choice of bench, not an open item.
 
 ## Cuts
 
