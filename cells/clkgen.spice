@@ -24,19 +24,20 @@ XGD2 b1 a2 d2b d2 vdd vss clkgen_nor
 
 * delay line: three slow inverters
 .subckt clkgen_line in t1 t2 t3 vdd vss
-* first stage short: its input edge is fast and it also drives a nor
-XS1 in t1 vdd vss clkgen_slow l=5.5u
-XS2 t1 t2 vdd vss clkgen_slow l=6.5u
-* last stage long: it drives only a nand, and this centres the overlap
-XS3 t2 t3 vdd vss clkgen_slow l=9u
+* the first and last stages set the demod overlap's place in the dead time, the middle one its width
+XS1 in t1 vdd vss clkgen_slow l=2.8u
+XS2 t1 t2 vdd vss clkgen_slow l=2.4u
+XS3 t2 t3 vdd vss clkgen_slow l=1.9u
 .ends clkgen_line
 
-* slow inverter: long channels into the next stage's gates, about 8 ns at l=6.5u
-* Long-channel current falls with mobility as the overdrive rises, so the delay moves
-* little over the corners, and the crowbar current on the slow edges stays small.
-.subckt clkgen_slow in out vdd vss l=6.5u
+* slow inverter: about 8 ns into its own 220 fF
+* The load is a capacitor rather than the next stage's long gate, because a long channel that turns
+* off under a fast gate edge dumps its charge on a light output: taps of 5.5-9 um channels swung
+* 0.5 V below vss and 0.7 V above vdd at every edge. Channels of 2-3 um into 12 um units leave 0.1 V.
+.subckt clkgen_slow in out vdd vss l=2.4u
 XMN out in vss vss sg13_hv_nmos w=1u l={l} ng=1
 XMP out in vdd vdd sg13_hv_pmos w=2u l={l} ng=1
+XC out vss cap_cmim w=12u l=12u
 .ends clkgen_slow
 
 * nand driving the complement phase, inverter for the true one
