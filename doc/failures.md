@@ -293,3 +293,18 @@ microsecond of the opening, while the loop is still settling the step: release_s
 with the bridge at VDD - 0.3 V reads 1.21 mV (0.71 mV in the next period), and release_signal reads
 1.14 mV at fs_hot and 1.01 mV at ss_cold_bcs (doc/crossings.md). These misses are listed in
 signoff/pending.
+
+## The clock generator's delay taps swung beyond both rails
+Cause: each stage of clkgen's two delay lines was a 5.5-9 um long inverter loaded only by the next
+stage's gate. A long channel that turns off under a fast gate edge puts half its charge on the drain,
+and a light load cannot absorb it, so at every chop edge the taps dipped 0.41-0.60 V below VSS and
+rose 0.24-0.76 V above VDD at tt, ss_cold and ff_hot (clkgen alone with its phase loads, a study
+deck under build/, 2026-12-26). The same taps read -0.56 V at ss, -55 C and 3.6 V in the whole
+amplifier, so the clkgen node that the crossings' stopped start-up runs found 0.15-0.27 V below VSS
+at low supply was a real undershoot of the circuit, not the simulator's.
+Fix: each stage drives a 12 um x 12 um cap_cmim of its own, with channels of 1.9-2.8 um for the same
+delay. The taps now stay within 0.11 V of the rails at the three corners, the chopper dead time reads
+23.0-23.5 ns and the demodulator overlap 7.2-7.5 ns (21.1-28.3 ns and 8.0-10.6 ns before), and the
+demodulator's switching still sits in the middle of the dead time. The NAND's stack node still dips
+0.2 V below VSS when CLK falls while the stack's lower device is off, short of a junction's
+conduction.
