@@ -1,4 +1,5 @@
-* dc - offset, CMRR and full-scale gain of ccia, chopping, settled points (rows offset, cmrr, function*)
+* dc - offset, CMRR and full-scale gain of ccia, chopping, settled points (rows offset, cmrr, function*),
+* output common mode and fold nodes at full scale (rows out_cm, fold_glitch_fs)
 .include cells/ccia.spice
 .param cm={vdd/2} duty=0.5 tch=10u
 * a point settles for tset, then two windows of twin; its figure is the later window
@@ -43,6 +44,12 @@ let signal = full
 if $seed > 1
   let signal = 0
 end
+* the drivers' saturation voltage comes from the kit's PSP instance, which only a schematic ota2 keeps
+if signal > 0
+  save v(xdut.xcore.fa) v(xdut.xcore.fb)
+  save @n.xdut.xota2.xm2p.nsg13_hv_nmos[vds] @n.xdut.xota2.xm2p.nsg13_hv_nmos[vdss]
+  save @n.xdut.xota2.xm2n.nsg13_hv_nmos[vds] @n.xdut.xota2.xm2n.nsg13_hv_nmos[vdss]
+end
 
 * mid-rail common mode
 optran 0 0 0 $&pustep 400u 0
@@ -85,17 +92,43 @@ let vos_uv = 1e6 * vo_mid / gain_nom
 echo "vos_uv = $&vos_uv"
 
 if signal > 0
+  let out_cm = (v(outp) + v(outn)) / 2
+  let margin_p = @n.xdut.xota2.xm2p.nsg13_hv_nmos[vds] - @n.xdut.xota2.xm2p.nsg13_hv_nmos[vdss]
+  let margin_n = @n.xdut.xota2.xm2n.nsg13_hv_nmos[vds] - @n.xdut.xota2.xm2n.nsg13_hv_nmos[vdss]
+  * a failed measure keeps its old value, so each of these starts from one that no window can give
+  let unmeasured = 1e30
+  set full_scale = ( cm_pos cm_neg margin_pos_p margin_pos_n margin_neg_p margin_neg_n fa_pos fb_pos fa_neg fb_neg )
+  foreach name $full_scale
+    let $name = unmeasured
+  end
+
   let a = tzero + tsig
   let b = a + twin
   let c = b + twin
   meas tran vo_pos1 avg vod from=$&a to=$&b
   meas tran vo_pos avg vod from=$&b to=$&c
   meas tran spike max vgd_abs from=$&b to=$&c
+  meas tran cm_pos avg out_cm from=$&b to=$&c
+  meas tran margin_pos_p avg margin_p from=$&b to=$&c
+  meas tran margin_pos_n avg margin_n from=$&b to=$&c
+  meas tran fa_pos pp v(xdut.xcore.fa) from=$&b to=$&c
+  meas tran fb_pos pp v(xdut.xcore.fb) from=$&b to=$&c
   let a = tzero + tstep + tsig
   let b = a + twin
   let c = b + twin
   meas tran vo_neg1 avg vod from=$&a to=$&b
   meas tran vo_neg avg vod from=$&b to=$&c
+  meas tran cm_neg avg out_cm from=$&b to=$&c
+  meas tran margin_neg_p avg margin_p from=$&b to=$&c
+  meas tran margin_neg_n avg margin_n from=$&b to=$&c
+  meas tran fa_neg pp v(xdut.xcore.fa) from=$&b to=$&c
+  meas tran fb_neg pp v(xdut.xcore.fb) from=$&b to=$&c
+  foreach name $full_scale
+    if $name ge unmeasured
+      echo "error: the full-scale measure $name failed"
+      quit 1
+    end
+  end
   let gain_drift_db = 20 * log10((vo_pos - vo_neg) / (vo_pos1 - vo_neg1))
   echo "gain_drift_db = $&gain_drift_db"
   if abs(gain_drift_db) gt gain_drift_max
@@ -106,6 +139,15 @@ if signal > 0
   echo "spike_mv = $&spike_mv"
   let fs_gain_db = 20 * log10((vo_pos - vo_neg) / 20m)
   echo "fs_gain_db = $&fs_gain_db"
+  echo "out_cm_pos_v = $&cm_pos"
+  echo "out_cm_neg_v = $&cm_neg"
+  let out_cm_err_mv = 1e3 * max(abs(cm_pos - vdd_v / 2), abs(cm_neg - vdd_v / 2))
+  echo "out_cm_err_mv = $&out_cm_err_mv"
+  * the low driver has the smaller margin at each point
+  let out_margin_mv = 1e3 * min(min(margin_pos_p, margin_pos_n), min(margin_neg_p, margin_neg_n))
+  echo "out_margin_mv = $&out_margin_mv"
+  let fold_pp_fs_mv = 1e3 * max(max(fa_pos, fb_pos), max(fa_neg, fb_neg))
+  echo "fold_pp_fs_mv = $&fold_pp_fs_mv"
 end
 
 if cmpoints = 0
