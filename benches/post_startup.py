@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""startup - settling of the chop-period mean of the output, IMON at the end and the virtual nodes after
-the power-up switch opens, fast and slow ramps."""
+"""startup - settling of the chop-period mean of the output, IMON at the end, the virtual nodes after
+the power-up switch opens and the charge that stays on them, fast and slow ramps."""
 
 import argparse
 import sys
@@ -12,10 +12,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from ccia import measure, waves  # noqa: E402
 
-COLUMNS = ["vdd", "vout", "vin", "imon", "hold", "vgd", "holdi"]
+COLUMNS = ["vdd", "vout", "vin", "imon", "hold", "vgd", "holdi", "short", "shortb"]
 # the release ends when holdi, which opens the input short and the output clamps, has fallen to this
 # fraction of the supply, so no window holds the moment the bridge signal reaches Cin
 RELEASED = 0.1
+# The fit starts once both gates of the input short are within OPENED of their off rail and the supply
+# is within SETTLED of its final value, because until then the bridge signal is still arriving and the
+# means follow the switch or the supply, not a decay. On the slow ramp hold falls before the supply
+# has settled.
+OPENED = 0.1
+SETTLED = 1e-3
 
 
 def imon_end(w, period, t0):
@@ -46,6 +52,19 @@ def release(w, period, t0):
     return t_fall, centres[after], means[after]
 
 
+def opened(w):
+    """End of the input short's ramp: both gates within OPENED of their off rail."""
+    t = w["time"]
+    rail = w["vdd"][-1]
+    return max(measure.last_fall(t, w["short"], OPENED * rail),
+               measure.last_fall(t, rail - w["shortb"], OPENED * rail))
+
+
+def supplied(w):
+    """The supply within SETTLED of its final value."""
+    return measure.first_crossing(w["time"], w["vdd"], (1 - SETTLED) * w["vdd"][-1])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ramps", nargs="+", default=["fast", "slow"],
@@ -57,8 +76,10 @@ def main(argv=None):
     parser.add_argument("--gain-min", type=float, default=39.5, help="least final/input, dB")
     parser.add_argument("--gain-max", type=float, default=40.5, help="largest final/input, dB")
     parser.add_argument("--vg-bound", type=float, default=1e-3, help="virtual-node band after release, V")
+    parser.add_argument("--fit-periods", type=int, default=12, help="periods in the fit of the charge that stays")
+    parser.add_argument("--flat", type=float, default=1e-6, help="spread of means taken as settled in the fit, V")
     args = parser.parse_args(argv)
-    imon, settle_s, vg, vg_settle, failed, unsettled = {}, {}, {}, {}, [], []
+    imon, settle_s, vg, vg_settle, ramp, fits, failed, unsettled = {}, {}, {}, {}, {}, {}, [], []
     for name in args.ramps:
         try:
             w = waves.read_wrdata(waves.signoff_path(f"startup_{name}.txt"), COLUMNS, x="time")
@@ -69,6 +90,13 @@ def main(argv=None):
                 vg_settle[name] = measure.settle_below(centres, means, t_fall, args.vg_bound)
             except measure.NeverSettles as err:
                 unsettled.append(f"{name} ramp, virtual nodes: {err}")
+            t_open = opened(w)
+            ramp[name] = t_open - t_fall
+            try:
+                fits[name] = measure.decay_after(w["time"], w["vgd"], args.period, args.t0,
+                                                 max(t_open, supplied(w)), args.fit_periods, args.flat)
+            except measure.UndecidedFit as err:
+                unsettled.append(f"{name} ramp, charge that stays: {err}")
             settle_s[name] = settle(w, args.period, args.t0, args.final_periods,
                                     args.tol, args.gain_min, args.gain_max)
         except measure.NeverSettles as err:
@@ -84,11 +112,22 @@ def main(argv=None):
         print(f"release_vg_mv = {measure.worst_max(vg)[1] * 1e3:.4f}")
     if len(vg_settle) == len(args.ramps):
         print(f"release_settle_us = {measure.worst_max(vg_settle)[1] * 1e6:.3f}")
+    if len(fits) == len(args.ramps):
+        worst, level = measure.worst_max({name: abs(fit.b) for name, fit in fits.items()})
+        print(f"release_charge_mv = {level * 1e3:.5f}")
+        print(f"release_r = {fits[worst].r:.4f}")
     for name in args.ramps:
         if name in imon:
             print(f"imon_{name}_ua = {imon[name] * 1e6:.4f}")
         if name in settle_s:
             print(f"settle_{name}_us = {settle_s[name] * 1e6:.3f}")
+        if name in ramp:
+            print(f"short_ramp_{name}_us = {ramp[name] * 1e6:.2f}")
+        if name in fits:
+            fit = fits[name]
+            print(f"release_b_{name}_mv = {fit.b * 1e3:.5f}")
+            print(f"release_r_{name} = {fit.r:.4f}")
+            print(f"release_residual_{name}_mv = {fit.residual * 1e3:.5f}")
     for reason in unsettled + failed:
         print(f"post_startup: {reason}", file=sys.stderr)
     return 1 if failed else 0

@@ -1,5 +1,6 @@
 * release - virtual nodes after the input short opens with 10 mV on the bridge at either end of the
-* input common-mode range, 1 us supply ramp, clock running (row release_signal_cm)
+* input common-mode range, 1 us supply ramp, clock running (row release_signal_cm), and the charge that
+* stays on them where tstop covers 12 chop periods after the short's gates have ramped
 .include cells/ccia.spice
 * cmpos=0 puts the bridge at 0.3 V, cmpos=1 at vdd - 0.3 V
 .param cmpos=0.5 tch=10u tstop=270u tmax=50n
@@ -26,10 +27,16 @@ Cop outp 0 10p
 Con outn 0 10p
 
 .control
-save v(xdut.hold) v(xdut.holdi) v(inp) v(inn) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(xdut.hold) v(xdut.holdi) v(xdut.short) v(xdut.shortb) v(inp) v(inn) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 tran $&tmax $&tstop uic
 let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
 let vin = v(inp) - v(inn)
+let short = v(xdut.short)
+let shortb = v(xdut.shortb)
+let holdi = v(xdut.holdi)
+wrdata release.txt vdd vgd holdi short shortb
 let vhalf = vfull / 2
 let vlow = vfull / 10
 meas tran t_hold when v(xdut.hold)=$&vhalf fall=last

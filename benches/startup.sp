@@ -1,5 +1,6 @@
-* startup - supply ramps of 1 us and 1 ms with 10 mV on the bridge: IMON at the end, output settling and
-* the virtual nodes after release (rows startup_iref, startup_time, release_vg)
+* startup - supply ramps of 1 us and 1 ms with 10 mV on the bridge: IMON at the end, output settling,
+* the virtual nodes after release and the charge that stays on them (rows startup_iref, startup_time,
+* release_vg, release_charge)
 .include cells/ccia.spice
 .param tramp=1u tch=10u tmax=50n
 .csparam tmax={tmax}
@@ -26,7 +27,7 @@ Con outn 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(outp) v(outn) v(bp) v(bn) i(vimon) v(xdut.hold) v(xdut.holdi) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
+save v(vdd) v(outp) v(outn) v(bp) v(bn) i(vimon) v(xdut.hold) v(xdut.holdi) v(xdut.short) v(xdut.shortb) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 
 tran $&tmax 600u uic
 let vout = v(outp) - v(outn)
@@ -36,7 +37,9 @@ let imon = i(vimon)
 let hold = v(xdut.hold)
 let holdi = v(xdut.holdi)
 let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
-wrdata startup_fast.txt vdd vout vin imon hold vgd holdi
+let short = v(xdut.short)
+let shortb = v(xdut.shortb)
+wrdata startup_fast.txt vdd vout vin imon hold vgd holdi short shortb
 
 alterparam tramp=1m
 reset
@@ -48,6 +51,8 @@ let imon = i(vimon)
 let hold = v(xdut.hold)
 let holdi = v(xdut.holdi)
 let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
-wrdata startup_slow.txt vdd vout vin imon hold vgd holdi
+let short = v(xdut.short)
+let shortb = v(xdut.shortb)
+wrdata startup_slow.txt vdd vout vin imon hold vgd holdi short shortb
 .endc
 .end

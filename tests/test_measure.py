@@ -551,6 +551,79 @@ class SettleBelow(unittest.TestCase):
             measure.settle_below(t, np.zeros(4), 5.0, 1.0)
 
 
+class DecayFit(unittest.TestCase):
+    def test_known_answers_both_signs(self):
+        k = np.arange(12)
+        for a, r, b in ((1e-3, 0.5, 5e-5), (-8e-4, 0.45, -5e-5), (-1e-3, 0.6, 7e-5),
+                        (1e-3, 0.3, -2e-5), (5e-4, 0.9, 1e-5)):
+            with self.subTest(a=a, r=r, b=b):
+                fit = measure.fit_decay(a * r ** k + b)
+                self.assertAlmostEqual(fit.b, b, delta=1e-9)
+                self.assertAlmostEqual(fit.a, a, delta=1e-9)
+                self.assertAlmostEqual(fit.r, r, delta=1e-6)
+                self.assertLess(fit.residual, 1e-12)
+
+    def test_first_mean_alone(self):
+        fit = measure.fit_decay(np.r_[1.2e-3, np.full(9, 3e-5)])
+        self.assertAlmostEqual(fit.r, 0.0, delta=1e-9)
+        self.assertAlmostEqual(fit.a, 1.17e-3, delta=1e-12)
+        self.assertAlmostEqual(fit.b, 3e-5, delta=1e-12)
+
+    def test_noisy(self):
+        # 2 uV of scatter on 1 mV decaying by half each period towards 50 uV
+        k = np.arange(15)
+        noise = np.random.default_rng(4).normal(0.0, 2e-6, len(k))
+        fit = measure.fit_decay(1e-3 * 0.5 ** k + 5e-5 + noise)
+        self.assertAlmostEqual(fit.b, 5e-5, delta=2e-6)
+        self.assertAlmostEqual(fit.r, 0.5, delta=0.01)
+        self.assertAlmostEqual(fit.residual, 2e-6, delta=1e-6)
+
+    def test_constant(self):
+        for level in (4e-5, -4e-5, 0.0):
+            with self.subTest(level=level):
+                fit = measure.fit_decay(np.full(12, level))
+                self.assertEqual((fit.a, fit.r, fit.b, fit.residual), (0.0, 0.0, level, 0.0))
+        scatter = np.random.default_rng(5).normal(0.0, 2e-6, 12)
+        fit = measure.fit_decay(4e-5 + scatter, flat=1e-5)
+        self.assertEqual((fit.a, fit.r), (0.0, 0.0))
+        self.assertAlmostEqual(fit.b, 4e-5 + scatter.mean(), delta=1e-15)
+        self.assertAlmostEqual(fit.residual, scatter.std(), delta=1e-15)
+        fit = measure.fit_decay(1e-3 * 0.5 ** np.arange(12) + 4e-5, flat=1e-5)
+        self.assertAlmostEqual(fit.b, 4e-5, delta=1e-9)
+
+    def test_no_r_below_one(self):
+        k = np.arange(12)
+        for name, y in (("drift", 1e-5 * k), ("growth", 1e-6 * 2.0 ** k),
+                        ("too slow", 1e-3 * 0.9995 ** k), ("drift down", 5e-5 - 1e-5 * k)):
+            with self.subTest(name), self.assertRaisesRegex(MeasureError, "no r below 1"):
+                measure.fit_decay(y)
+
+    def test_refused(self):
+        good = 1e-3 * 0.5 ** np.arange(12)
+        for name, y in (("nine means", good[:9]), ("empty", []), ("nan", np.r_[good[:11], np.nan]),
+                        ("inf", np.r_[np.inf, good[1:]]), ("text", ["a"] * 12), ("none", None),
+                        ("two rows", np.vstack([good, good]))):
+            with self.subTest(name), self.assertRaises(MeasureError):
+                measure.fit_decay(y)
+        self.assertAlmostEqual(measure.fit_decay(good[:10]).r, 0.5, delta=1e-6)
+
+    def test_after_the_opening(self):
+        # 3 mV before 123 us, then a decay by half a period towards B under a chop-frequency ripple:
+        # the fit starts with the period from 130 us
+        t = uneven_time(300e-6, 0.1e-6, seed=6)
+        ripple = 2e-3 * np.sin(2 * np.pi * t / T)
+        for b in (4e-5, -4e-5):
+            with self.subTest(b=b):
+                tail = 1e-3 * 0.5 ** ((t - 130e-6) / T) + b
+                y = np.where(t < 123e-6, 3e-3, tail) + ripple
+                fit = measure.decay_after(t, y, T, 0.0, 123e-6, 12)
+                self.assertAlmostEqual(fit.b, b, delta=2e-7)
+                self.assertAlmostEqual(fit.r, 0.5, delta=1e-3)
+                self.assertAlmostEqual(fit.a, 1e-3 * 0.5 / math.log(2), delta=1e-5)
+        with self.assertRaisesRegex(MeasureError, "10 whole chop periods"):
+            measure.decay_after(t, y, T, 0.0, 193e-6, 12)
+
+
 class PostStabDrift(unittest.TestCase):
     def test_drift_figure(self):
         with tempfile.TemporaryDirectory() as d:
@@ -622,8 +695,8 @@ class PostStabDrift(unittest.TestCase):
 
 
 def startup_record(t_ramp, tau, gain=100.0, t_end=1.6e-3, imon_end=10e-6, seed=3,
-                   t_release=None, vg0=5e-3, tau_vg=20e-6):
-    t = uneven_time(t_end, 1e-6, seed)
+                   t_release=None, vg0=5e-3, tau_vg=20e-6, vg_level=0.0, t_short=80e-6, step=1e-6):
+    t = uneven_time(t_end, step, seed)
     vdd = 3.3 * np.clip(t / t_ramp, 0, 1)
     t90 = 0.9 * t_ramp
     vin = 10e-3 + 2e-3 * np.sin(2 * np.pi * t / T)
@@ -632,10 +705,11 @@ def startup_record(t_ramp, tau, gain=100.0, t_end=1.6e-3, imon_end=10e-6, seed=3
     t_release = t_ramp + 100e-6 if t_release is None else t_release
     hold = np.where(t < t_release, vdd, 0.0)
     holdi = np.where(t < t_release + 1e-6, vdd, 0.0)
-    vgd = vg0 * np.exp(-np.clip(t - t_release, 0, None) / tau_vg) * (t >= t_release)
+    short = vdd * np.clip(1 - (t - t_release - 1e-6) / t_short, 0, 1)
+    vgd = (vg0 * np.exp(-np.clip(t - t_release, 0, None) / tau_vg) + vg_level) * (t >= t_release)
     vgd = vgd + 0.01 * np.sin(2 * np.pi * t / T)
     return {"time": t, "vdd": vdd, "vout": vout, "vin": vin, "imon": imon, "hold": hold, "vgd": vgd,
-            "holdi": holdi}
+            "holdi": holdi, "short": short, "shortb": vdd - short}
 
 
 class PostStartup(unittest.TestCase):
@@ -695,6 +769,69 @@ class PostStartup(unittest.TestCase):
             self.assertNotIn("release_settle_us", fig)
             self.assertAlmostEqual(fig["release_vg_mv"], 20.0, delta=0.1)
             self.assertIn("settle_us", fig)
+            self.assertIn("fast ramp, charge that stays: decay fit: no r below 1 fits", err)
+            self.assertNotIn("release_charge_mv", fig)
+
+    def test_charge_both_orders(self):
+        # decays by exp(-10/20) and exp(-10/15) a period towards +30 uV and -80 uV
+        for fast, slow in (((3e-5, 20e-6), (-8e-5, 15e-6)), ((-8e-5, 15e-6), (3e-5, 20e-6))):
+            with self.subTest(fast=fast), tempfile.TemporaryDirectory() as d:
+                for name, ramp, (level, tau_vg) in (("fast", 1e-6, fast), ("slow", 1e-3, slow)):
+                    write_wrdata(Path(d) / f"startup_{name}.txt",
+                                 startup_record(ramp, 30e-6, vg0=2e-3, vg_level=level, tau_vg=tau_vg,
+                                                step=0.1e-6))
+                rc, fig, err = run_post("post_startup.py", d)
+                self.assertEqual(rc, 0, err)
+                self.assertAlmostEqual(fig["release_charge_mv"], 0.08, delta=0.002)
+                self.assertAlmostEqual(fig["release_b_fast_mv"], 1e3 * fast[0], delta=0.002)
+                self.assertAlmostEqual(fig["release_b_slow_mv"], 1e3 * slow[0], delta=0.002)
+                self.assertAlmostEqual(fig["release_r"], math.exp(-10 / 15), delta=0.05)
+
+    def test_charge_after_both_gates(self):
+        # one gate ramps over 60 us, the other over 150 us (at 90 % 136 us after release); a 1 mV
+        # bump from 100 us to 130 us after release must stay out of the fit, which sees 50 uV alone
+        for slow_gate in ("short", "shortb"):
+            with self.subTest(slow_gate=slow_gate), tempfile.TemporaryDirectory() as d:
+                for name, ramp in (("fast", 1e-6), ("slow", 1e-3)):
+                    w = startup_record(ramp, 30e-6, vg0=0.0, vg_level=5e-5, step=0.1e-6)
+                    t, vdd = w["time"], w["vdd"]
+                    t_release = ramp + 100e-6
+                    quick = vdd * np.clip(1 - (t - t_release - 1e-6) / 60e-6, 0, 1)
+                    slow = vdd * np.clip(1 - (t - t_release - 1e-6) / 150e-6, 0, 1)
+                    w["short"] = slow if slow_gate == "short" else quick
+                    w["shortb"] = vdd - (quick if slow_gate == "short" else slow)
+                    bump = (t > t_release + 100e-6) & (t < t_release + 130e-6)
+                    w["vgd"] = w["vgd"] + 1e-3 * bump
+                    write_wrdata(Path(d) / f"startup_{name}.txt", w)
+                rc, fig, err = run_post("post_startup.py", d)
+                self.assertEqual(rc, 0, err)
+                self.assertAlmostEqual(fig["release_charge_mv"], 0.05, delta=0.001)
+                self.assertEqual(fig["release_r"], 0.0)
+
+    def test_charge_after_the_supply(self):
+        # on the slow ramp holdi falls at 801 us, the gates are at their off rails by 900 us and the
+        # supply reaches 99.9 % at 999 us: a 1 mV bump from 905 us to 990 us must stay out of the fit
+        with tempfile.TemporaryDirectory() as d:
+            write_wrdata(Path(d) / "startup_fast.txt",
+                         startup_record(1e-6, 30e-6, vg0=0.0, vg_level=5e-5, step=0.1e-6))
+            w = startup_record(1e-3, 30e-6, t_release=0.8e-3, vg0=0.0, vg_level=5e-5, step=0.1e-6)
+            t = w["time"]
+            w["vgd"] = w["vgd"] + 1e-3 * ((t > 905e-6) & (t < 990e-6))
+            write_wrdata(Path(d) / "startup_slow.txt", w)
+            rc, fig, err = run_post("post_startup.py", d)
+            self.assertEqual(rc, 0, err)
+            self.assertAlmostEqual(fig["release_b_slow_mv"], 0.05, delta=0.001)
+            self.assertAlmostEqual(fig["release_charge_mv"], 0.05, delta=0.001)
+
+    def test_charge_record_too_short(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_wrdata(Path(d) / "startup_fast.txt", startup_record(1e-6, 30e-6, t_short=1.6e-3))
+            write_wrdata(Path(d) / "startup_slow.txt", startup_record(1e-3, 30e-6))
+            rc, fig, err = run_post("post_startup.py", d)
+            self.assertNotEqual(rc, 0)
+            self.assertIn("5 whole chop periods", err)
+            self.assertNotIn("release_charge_mv", fig)
+            self.assertIn("imon_fast_ua", fig)
 
     def test_hold_never_falls(self):
         with tempfile.TemporaryDirectory() as d:
@@ -723,6 +860,59 @@ class PostStartup(unittest.TestCase):
             self.assertIn("startup_slow.txt", err)
             self.assertNotIn("settle_us", fig)
             self.assertNotIn("iref_min_ua", fig)
+
+
+def release_record(t_end, level, tau_vg=15e-6, t_release=190e-6, t_short=80e-6):
+    t = uneven_time(t_end, 0.1e-6, seed=7)
+    vdd = np.full_like(t, 3.3)
+    short = 3.3 * np.clip(1 - (t - t_release) / t_short, 0, 1)
+    vgd = (2e-3 * np.exp(-np.clip(t - t_release, 0, None) / tau_vg) + level) * (t >= t_release)
+    vgd = vgd + 0.01 * np.sin(2 * np.pi * t / T)
+    return {"time": t, "vdd": vdd, "vgd": vgd, "holdi": np.where(t < t_release, 3.3, 0.0),
+            "short": short, "shortb": 3.3 - short}
+
+
+class PostRelease(unittest.TestCase):
+    def test_known_answer_both_signs(self):
+        # the gates reach 10 % of their off rail 72 us after holdi, at 262 us: the fit runs from 270 us
+        for level in (5e-5, -1e-4):
+            with self.subTest(level=level), tempfile.TemporaryDirectory() as d:
+                write_wrdata(Path(d) / "release.txt", release_record(420e-6, level))
+                rc, fig, err = run_post("post_release.py", d)
+                self.assertEqual(rc, 0, err)
+                self.assertAlmostEqual(fig["release_charge_mv"], 1e3 * abs(level), delta=0.002)
+                self.assertAlmostEqual(fig["release_b_mv"], 1e3 * level, delta=0.002)
+                self.assertAlmostEqual(fig["release_r"], math.exp(-10 / 15), delta=0.05)
+                self.assertAlmostEqual(fig["short_ramp_us"], 72.0, delta=0.5)
+
+    def test_record_ends_too_soon(self):
+        with tempfile.TemporaryDirectory() as d:
+            write_wrdata(Path(d) / "release.txt", release_record(380e-6, 5e-5))
+            rc, fig, err = run_post("post_release.py", d)
+            self.assertEqual(rc, 0, err)
+            self.assertIn("no fit", err)
+            self.assertIn("need 390.0 us", err)
+            self.assertNotIn("release_charge_mv", fig)
+            self.assertIn("short_ramp_us", fig)
+            write_wrdata(Path(d) / "release.txt", release_record(270e-6, 5e-5, t_short=150e-6))
+            rc, fig, err = run_post("post_release.py", d)
+            self.assertEqual(rc, 0, err)
+            self.assertIn("still opening", err)
+            self.assertEqual(fig, {})
+
+    def test_undecided_and_missing(self):
+        with tempfile.TemporaryDirectory() as d:
+            # growing by e in 1 ms
+            write_wrdata(Path(d) / "release.txt", release_record(420e-6, 5e-5, tau_vg=-1e-3))
+            rc, fig, err = run_post("post_release.py", d)
+            self.assertEqual(rc, 0, err)
+            self.assertIn("no r below 1", err)
+            self.assertNotIn("release_charge_mv", fig)
+            (Path(d) / "release.txt").unlink()
+            rc, fig, err = run_post("post_release.py", d)
+            self.assertNotEqual(rc, 0)
+            self.assertIn("release.txt", err)
+            self.assertEqual(fig, {})
 
 
 def glitch_record(pp_a, pp_b):

@@ -1,4 +1,4 @@
-"""Measurements of ccia: chop-period means, sine fit, chop-frequency fundamental, loop margins, settling, peak-to-peak, worst of a set."""
+"""Measurements of ccia: chop-period means, sine fit, chop-frequency fundamental, loop margins, settling, decay to a settled level, peak-to-peak, worst of a set."""
 
 import math
 from typing import NamedTuple, Optional
@@ -301,6 +301,77 @@ def settle_below(t, y, t_start, bound):
     if k == len(t):
         raise NeverSettles(f"never settles: last mean {y[-1]:.6g} is beyond {bound:.3g}")
     return t[k] - t_start
+
+
+# decay to a settled level
+
+class UndecidedFit(MeasureError):
+    pass
+
+
+class Decay(NamedTuple):
+    a: float
+    r: float
+    b: float
+    residual: float
+
+
+def fit_decay(y, min_len=10, flat=0.0, steps=1000):
+    """Least squares y_k = A r^k + B over k = 0..N-1 with 0 <= r < 1; residual is the rms of y - fit.
+
+    A and B are linear for each r, so r is searched on steps points of [0, 1) and refined between
+    the neighbours of the best. Means that all lie within flat of each other have settled: A = r = 0
+    and B is their mean. A best r at the top of the search is a drift that no r below 1 fits, and is
+    refused.
+    """
+    try:
+        y = np.asarray(y, dtype=float)
+    except (TypeError, ValueError) as err:
+        raise MeasureError(f"decay fit: not a number ({err})") from None
+    if y.ndim != 1 or len(y) < min_len:
+        raise MeasureError(f"decay fit: {y.size} values, need at least {min_len}")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("decay fit: not finite (NaN or inf)")
+    n = len(y)
+    k = np.arange(n)
+    mean = float(np.mean(y))
+    if np.ptp(y) <= flat:
+        return Decay(0.0, 0.0, mean, float(np.sqrt(np.mean((y - mean) ** 2))))
+
+    def solve(r):
+        m = np.column_stack([r ** k, np.ones(n)])
+        (a, b), *_ = np.linalg.lstsq(m, y, rcond=None)
+        return float(np.sum((y - a * r ** k - b) ** 2)), float(a), float(b)
+
+    grid = np.arange(steps) / steps
+    s_grid = [solve(r)[0] for r in grid]
+    j = int(np.argmin(s_grid))
+    if j == steps - 1:
+        raise UndecidedFit(f"decay fit: no r below 1 fits (means from {y[0]:.6g} to {y[-1]:.6g} "
+                           f"keep drifting)")
+    lo, hi = grid[max(j - 1, 0)], grid[j + 1]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        r1, r2 = hi - golden * (hi - lo), lo + golden * (hi - lo)
+        if solve(r1)[0] <= solve(r2)[0]:
+            hi = r2
+        else:
+            lo = r1
+    r = (lo + hi) / 2
+    if solve(r)[0] > s_grid[j]:
+        r = grid[j]
+    s, a, b = solve(r)
+    return Decay(a, float(r), b, math.sqrt(s / n))
+
+
+def decay_after(t, y, period, t0, t_start, periods, flat=0.0):
+    """fit_decay of the first periods whole chop-period means of y that begin at or after t_start."""
+    centres, means = period_means(t, y, period, t0)
+    after = means[centres - period / 2 >= t_start - 1e-9 * period]
+    if len(after) < periods:
+        raise MeasureError(f"decay fit: {len(after)} whole chop periods after {t_start * 1e6:.1f} us, "
+                           f"need {periods}")
+    return fit_decay(after[:periods], min_len=periods, flat=flat)
 
 
 # peak-to-peak
