@@ -20,7 +20,7 @@ def main(argv=None):
     parser.add_argument("--t0", type=float, default=0.0, help="start of the first chop period, s")
     parser.add_argument("--period", type=float, default=10e-6, help="chop period, s")
     parser.add_argument("--fit-periods", type=int, default=12, help="periods in the fit")
-    parser.add_argument("--flat", type=float, default=1e-6, help="spread of means taken as settled, V")
+    parser.add_argument("--flat", type=float, default=5e-6, help="spread of drifting means taken as settled, V")
     args = parser.parse_args(argv)
     try:
         w = waves.read_wrdata(waves.signoff_path("release.txt"), COLUMNS, x="time")

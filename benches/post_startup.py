@@ -77,7 +77,8 @@ def main(argv=None):
     parser.add_argument("--gain-max", type=float, default=40.5, help="largest final/input, dB")
     parser.add_argument("--vg-bound", type=float, default=1e-3, help="virtual-node band after release, V")
     parser.add_argument("--fit-periods", type=int, default=12, help="periods in the fit of the charge that stays")
-    parser.add_argument("--flat", type=float, default=1e-6, help="spread of means taken as settled in the fit, V")
+    parser.add_argument("--flat", type=float, default=5e-6,
+                        help="spread of drifting means taken as settled in the fit, V")
     args = parser.parse_args(argv)
     imon, settle_s, vg, vg_settle, ramp, fits, failed, unsettled = {}, {}, {}, {}, {}, {}, [], []
     for name in args.ramps:

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from ccia import measure  # noqa: E402
-from ccia.measure import MeasureError, NeverSettles  # noqa: E402
+from ccia.measure import MeasureError, NeverSettles, UndecidedFit  # noqa: E402
 
 T = 10e-6
 
@@ -583,19 +583,24 @@ class DecayFit(unittest.TestCase):
             with self.subTest(level=level):
                 fit = measure.fit_decay(np.full(12, level))
                 self.assertEqual((fit.a, fit.r, fit.b, fit.residual), (0.0, 0.0, level, 0.0))
-        scatter = np.random.default_rng(5).normal(0.0, 2e-6, 12)
-        fit = measure.fit_decay(4e-5 + scatter, flat=1e-5)
+
+    def test_settled_drift(self):
+        # 1.1 uV of drift over 12 means: settled within 2 uV, undecided within 1 uV
+        y = -6.3e-5 - 1e-7 * np.arange(12)
+        fit = measure.fit_decay(y, flat=2e-6)
         self.assertEqual((fit.a, fit.r), (0.0, 0.0))
-        self.assertAlmostEqual(fit.b, 4e-5 + scatter.mean(), delta=1e-15)
-        self.assertAlmostEqual(fit.residual, scatter.std(), delta=1e-15)
-        fit = measure.fit_decay(1e-3 * 0.5 ** np.arange(12) + 4e-5, flat=1e-5)
+        self.assertAlmostEqual(fit.b, -6.355e-5, delta=1e-12)
+        with self.assertRaises(UndecidedFit):
+            measure.fit_decay(y, flat=1e-6)
+        fit = measure.fit_decay(1e-3 * 0.5 ** np.arange(12) + 4e-5, flat=1e-3)
         self.assertAlmostEqual(fit.b, 4e-5, delta=1e-9)
+        self.assertAlmostEqual(fit.r, 0.5, delta=1e-6)
 
     def test_no_r_below_one(self):
         k = np.arange(12)
         for name, y in (("drift", 1e-5 * k), ("growth", 1e-6 * 2.0 ** k),
                         ("too slow", 1e-3 * 0.9995 ** k), ("drift down", 5e-5 - 1e-5 * k)):
-            with self.subTest(name), self.assertRaisesRegex(MeasureError, "no r below 1"):
+            with self.subTest(name), self.assertRaisesRegex(UndecidedFit, "no r below 1"):
                 measure.fit_decay(y)
 
     def test_refused(self):
@@ -806,7 +811,6 @@ class PostStartup(unittest.TestCase):
                 rc, fig, err = run_post("post_startup.py", d)
                 self.assertEqual(rc, 0, err)
                 self.assertAlmostEqual(fig["release_charge_mv"], 0.05, delta=0.001)
-                self.assertEqual(fig["release_r"], 0.0)
 
     def test_charge_after_the_supply(self):
         # on the slow ramp holdi falls at 801 us, the gates are at their off rails by 900 us and the

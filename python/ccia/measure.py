@@ -320,9 +320,9 @@ def fit_decay(y, min_len=10, flat=0.0, steps=1000):
     """Least squares y_k = A r^k + B over k = 0..N-1 with 0 <= r < 1; residual is the rms of y - fit.
 
     A and B are linear for each r, so r is searched on steps points of [0, 1) and refined between
-    the neighbours of the best. Means that all lie within flat of each other have settled: A = r = 0
-    and B is their mean. A best r at the top of the search is a drift that no r below 1 fits, and is
-    refused.
+    the neighbours of the best. A best r at the top of the search is a drift that no r below 1 fits:
+    it is refused, unless every mean lies within flat of the others, where the means have settled and
+    A = r = 0 with B their mean.
     """
     try:
         y = np.asarray(y, dtype=float)
@@ -335,8 +335,9 @@ def fit_decay(y, min_len=10, flat=0.0, steps=1000):
     n = len(y)
     k = np.arange(n)
     mean = float(np.mean(y))
-    if np.ptp(y) <= flat:
-        return Decay(0.0, 0.0, mean, float(np.sqrt(np.mean((y - mean) ** 2))))
+    settled = Decay(0.0, 0.0, mean, float(np.sqrt(np.mean((y - mean) ** 2))))
+    if np.ptp(y) == 0:
+        return settled
 
     def solve(r):
         m = np.column_stack([r ** k, np.ones(n)])
@@ -347,6 +348,8 @@ def fit_decay(y, min_len=10, flat=0.0, steps=1000):
     s_grid = [solve(r)[0] for r in grid]
     j = int(np.argmin(s_grid))
     if j == steps - 1:
+        if np.ptp(y) <= flat:
+            return settled
         raise UndecidedFit(f"decay fit: no r below 1 fits (means from {y[0]:.6g} to {y[-1]:.6g} "
                            f"keep drifting)")
     lo, hi = grid[max(j - 1, 0)], grid[j + 1]
