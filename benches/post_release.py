@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""release - the charge that stays on the virtual nodes once the input short has opened."""
+"""release - the charge that stays on the virtual nodes once the bridge signal has reached the pins."""
 
 import argparse
 import math
@@ -10,9 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from ccia import measure, waves  # noqa: E402
 
-COLUMNS = ["vdd", "vgd", "holdi", "short", "shortb"]
-# the fit starts once both gates of the input short are within this fraction of their off rail
-OPENED = 0.1
+COLUMNS = ["vdd", "vgd", "holdi", "short", "shortb", "vin"]
+# holdi has fallen through this fraction of the supply, and the gates of the input short are this
+# close to their off rail at the end of the short's ramp
+RELEASED = 0.1
+# the fit starts once the chop-period means of the signal at the pins stay within this fraction of
+# their final value
+ARRIVED = 1e-3
 
 
 def main(argv=None):
@@ -26,21 +30,24 @@ def main(argv=None):
         w = waves.read_wrdata(waves.signoff_path("release.txt"), COLUMNS, x="time")
         t = w["time"]
         rail = w["vdd"][-1]
-        # the row's runs end two chop periods after holdi, too soon for the fit, which needs a longer tstop
-        if max(w["short"][-1], rail - w["shortb"][-1]) >= OPENED * rail:
-            print(f"post_release: no fit, the input short is still opening at the record's end "
-                  f"({t[-1] * 1e6:.1f} us)", file=sys.stderr)
+        t_fall = measure.last_fall(t, w["holdi"], RELEASED * rail)
+        drive = (w["short"], rail - w["shortb"])
+        if max(d[-1] for d in drive) < RELEASED * rail:
+            t_open = max(measure.last_fall(t, d, RELEASED * rail) for d in drive)
+            print(f"short_ramp_us = {(t_open - t_fall) * 1e6:.2f}")
+        centres, means = measure.period_means(t, w["vin"], args.period, args.t0)
+        if means[-1] == 0:
+            print("post_release: no fit, no signal at the pins", file=sys.stderr)
             return 0
-        t_open = max(measure.last_fall(t, w["short"], OPENED * rail),
-                     measure.last_fall(t, rail - w["shortb"], OPENED * rail))
-        print(f"short_ramp_us = {(t_open - measure.last_fall(t, w['holdi'], OPENED * rail)) * 1e6:.2f}")
-        first = args.t0 + math.ceil((t_open - args.t0) / args.period) * args.period
+        t_start = t_fall + measure.settle_time(centres, means, t_fall, means[-1], ARRIVED) - args.period / 2
+        first = args.t0 + math.ceil((t_start - args.t0) / args.period - 1e-9) * args.period
         t_end = first + args.fit_periods * args.period
         if t[-1] < t_end - 1e-9 * args.period:
-            print(f"post_release: no fit, the record ends at {t[-1] * 1e6:.1f} us and "
-                  f"{args.fit_periods} periods after the opening need {t_end * 1e6:.1f} us", file=sys.stderr)
+            # the row's runs end two chop periods after holdi, too soon for the fit, which needs a longer tstop
+            print(f"post_release: no fit, the record ends at {t[-1] * 1e6:.1f} us and {args.fit_periods} "
+                  f"periods after the signal has arrived need {t_end * 1e6:.1f} us", file=sys.stderr)
             return 0
-        fit = measure.decay_after(t, w["vgd"], args.period, args.t0, t_open, args.fit_periods, args.flat)
+        fit = measure.decay_after(t, w["vgd"], args.period, args.t0, t_start, args.fit_periods, args.flat)
     except measure.UndecidedFit as err:
         # a measured result: release_charge_mv is left out, so a row on it fails
         print(f"post_release: {err}", file=sys.stderr)

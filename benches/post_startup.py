@@ -12,16 +12,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from ccia import measure, waves  # noqa: E402
 
-COLUMNS = ["vdd", "vout", "vin", "imon", "hold", "vgd", "holdi", "short", "shortb"]
+COLUMNS = ["vdd", "vout", "vin", "imon", "hold", "vgd", "holdi", "short", "shortb", "vpins"]
 # the release ends when holdi, which opens the input short and the output clamps, has fallen to this
 # fraction of the supply, so no window holds the moment the bridge signal reaches Cin
 RELEASED = 0.1
-# The fit starts once both gates of the input short are within OPENED of their off rail and the supply
-# is within SETTLED of its final value, because until then the bridge signal is still arriving and the
-# means follow the switch or the supply, not a decay. On the slow ramp hold falls before the supply
-# has settled.
-OPENED = 0.1
+# The fit starts once the chop-period means of the signal at the pins stay within ARRIVED of their
+# final value and the supply is within SETTLED of its own, because until then the bridge signal is
+# still arriving and the means follow the switch or the supply, not a decay. On the slow ramp hold
+# falls before the supply has settled.
+ARRIVED = 1e-3
 SETTLED = 1e-3
+# the input short's ramp ends when both its gates are within this fraction of their off rail
+OPENED = 0.1
 
 
 def imon_end(w, period, t0):
@@ -53,11 +55,20 @@ def release(w, period, t0):
 
 
 def opened(w):
-    """End of the input short's ramp: both gates within OPENED of their off rail."""
+    """End of the input short's ramp, both gates within OPENED of their off rail; None past the record."""
     t = w["time"]
     rail = w["vdd"][-1]
-    return max(measure.last_fall(t, w["short"], OPENED * rail),
-               measure.last_fall(t, rail - w["shortb"], OPENED * rail))
+    drive = (w["short"], rail - w["shortb"])
+    if max(d[-1] for d in drive) >= OPENED * rail:
+        return None
+    return max(measure.last_fall(t, d, OPENED * rail) for d in drive)
+
+
+def arrived(w, period, t0, t_fall):
+    """Start of the first chop period after which the signal at the pins stays within ARRIVED of its final value."""
+    centres, means = measure.period_means(w["time"], w["vpins"], period, t0)
+    settled = measure.settle_time(centres, means, t_fall, means[-1], ARRIVED)
+    return t_fall + settled - period / 2
 
 
 def supplied(w):
@@ -92,11 +103,13 @@ def main(argv=None):
             except measure.NeverSettles as err:
                 unsettled.append(f"{name} ramp, virtual nodes: {err}")
             t_open = opened(w)
-            ramp[name] = t_open - t_fall
+            if t_open is not None:
+                ramp[name] = t_open - t_fall
             try:
-                fits[name] = measure.decay_after(w["time"], w["vgd"], args.period, args.t0,
-                                                 max(t_open, supplied(w)), args.fit_periods, args.flat)
-            except measure.UndecidedFit as err:
+                t_start = max(arrived(w, args.period, args.t0, t_fall), supplied(w))
+                fits[name] = measure.decay_after(w["time"], w["vgd"], args.period, args.t0, t_start,
+                                                 args.fit_periods, args.flat)
+            except (measure.NeverSettles, measure.UndecidedFit) as err:
                 unsettled.append(f"{name} ramp, charge that stays: {err}")
             settle_s[name] = settle(w, args.period, args.t0, args.final_periods,
                                     args.tol, args.gain_min, args.gain_max)

@@ -1,6 +1,6 @@
 * release - virtual nodes after the input short opens with 10 mV on the bridge at either end of the
 * input common-mode range, 1 us supply ramp, clock running (row release_signal_cm), and the charge that
-* stays on them where tstop covers 12 chop periods after the short's gates have ramped
+* stays on them where tstop covers 12 chop periods after the bridge signal has reached the pins
 .include cells/ccia.spice
 * cmpos=0 puts the bridge at 0.3 V, cmpos=1 at vdd - 0.3 V
 .param cmpos=0.5 tch=10u tstop=270u tmax=50n
@@ -36,7 +36,7 @@ let vin = v(inp) - v(inn)
 let short = v(xdut.short)
 let shortb = v(xdut.shortb)
 let holdi = v(xdut.holdi)
-wrdata release.txt vdd vgd holdi short shortb
+wrdata release.txt vdd vgd holdi short shortb vin
 let vhalf = vfull / 2
 let vlow = vfull / 10
 meas tran t_hold when v(xdut.hold)=$&vhalf fall=last

@@ -23,14 +23,14 @@ XSId inn shortb inp vdd sg13_hv_pmos w=100u l=0.45u ng=10
 
 * slow release of the short
 * Its gates are held at the rails while holdi is high, then ramped across the supply by iref's
-* sixteenth-unit sink and source (about 110 us at tt, 64 us at ff_hot), so the bridge signal reaches
-* Cin some 25 us after holdi instead of in the chop period that holdi releases.
+* thirty-second-unit sink and source (about 340 us at tt, 200 us at ff_hot), so the bridge signal
+* reaches Cin 60 to 120 us after holdi and over some 20 us instead of as a step.
 XHIp holdib holdi vdd vdd sg13_hv_pmos w=2u l=0.5u
 XHIn holdib holdi vss vss sg13_hv_nmos w=1u l=0.5u
 XSRp short holdib vdd vdd sg13_hv_pmos w=2u l=0.5u
 XSRn shortb holdi vss vss sg13_hv_nmos w=1u l=0.5u
-XCSn short vss cap_cmim w=56u l=56u
-XCSp shortb vss cap_cmim w=56u l=56u
+XCSn short vss cap_cmim w=70u l=70u
+XCSp shortb vss cap_cmim w=70u l=70u
 
 * estimated wire loads between blocks
 XWp1 p1 vss cparasitic c=40f
