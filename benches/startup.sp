@@ -2,8 +2,8 @@
 * the virtual nodes after release and the charge that stays on them (rows startup_iref, startup_time,
 * release_vg, release_charge)
 .include cells/ccia.spice
-* 40 ns steps: with 45 and 50 ns ngspice stops ss_cold's slow ramp in iref's ptat core while the
-* reference starts (timestep too small near 1 V and 1.45 V)
+* 40 ns steps, because with 45 and 50 ns ngspice stops ss_cold's slow ramp in iref's ptat core
+* while the reference starts (timestep too small)
 .param tramp=1u tch=10u tmax=40n
 .csparam tmax={tmax}
 
