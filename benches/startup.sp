@@ -1,7 +1,10 @@
-* startup - supply ramps of 1 us and 1 ms with 10 mV on the bridge: IMON at the end, output settling and
-* the virtual nodes after release (rows startup_iref, startup_time, release_vg)
+* startup - supply ramps of 1 us and 1 ms with 10 mV on the bridge: IMON at the end, output settling,
+* the virtual nodes after release and the charge that stays on them (rows startup_iref, startup_time,
+* release_vg, release_charge)
 .include cells/ccia.spice
-.param tramp=1u tch=10u tmax=50n
+* 40 ns steps, because with 45 and 50 ns ngspice stops ss_cold's slow ramp in iref's ptat core
+* while the reference starts (timestep too small)
+.param tramp=1u tch=10u tmax=40n
 .csparam tmax={tmax}
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -26,7 +29,7 @@ Con outn 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(outp) v(outn) v(bp) v(bn) i(vimon) v(xdut.hold) v(xdut.holdi) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
+save v(vdd) v(outp) v(outn) v(bp) v(bn) v(inp) v(inn) i(vimon) v(xdut.hold) v(xdut.holdi) v(xdut.short) v(xdut.shortb) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 
 tran $&tmax 600u uic
 let vout = v(outp) - v(outn)
@@ -36,7 +39,10 @@ let imon = i(vimon)
 let hold = v(xdut.hold)
 let holdi = v(xdut.holdi)
 let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
-wrdata startup_fast.txt vdd vout vin imon hold vgd holdi
+let short = v(xdut.short)
+let shortb = v(xdut.shortb)
+let vpins = v(inp) - v(inn)
+wrdata startup_fast.txt vdd vout vin imon hold vgd holdi short shortb vpins
 
 alterparam tramp=1m
 reset
@@ -48,6 +54,9 @@ let imon = i(vimon)
 let hold = v(xdut.hold)
 let holdi = v(xdut.holdi)
 let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
-wrdata startup_slow.txt vdd vout vin imon hold vgd holdi
+let short = v(xdut.short)
+let shortb = v(xdut.shortb)
+let vpins = v(inp) - v(inn)
+wrdata startup_slow.txt vdd vout vin imon hold vgd holdi short shortb vpins
 .endc
 .end
