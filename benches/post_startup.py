@@ -91,13 +91,15 @@ def main(argv=None):
     parser.add_argument("--flat", type=float, default=5e-6,
                         help="spread of drifting means taken as settled in the fit, V")
     args = parser.parse_args(argv)
-    imon, settle_s, vg, vg_settle, ramp, fits, failed, unsettled = {}, {}, {}, {}, {}, {}, [], []
+    imon, settle_s, vg, peak, vg_settle, ramp, fits = {}, {}, {}, {}, {}, {}, {}
+    failed, unsettled = [], []
     for name in args.ramps:
         try:
             w = waves.read_wrdata(waves.signoff_path(f"startup_{name}.txt"), COLUMNS, x="time")
             imon[name] = imon_end(w, args.period, args.t0)
             t_fall, centres, means = release(w, args.period, args.t0)
             vg[name] = abs(means[0])
+            peak[name] = float(np.max(np.abs(means)))
             try:
                 vg_settle[name] = measure.settle_below(centres, means, t_fall, args.vg_bound)
             except measure.NeverSettles as err:
@@ -124,6 +126,8 @@ def main(argv=None):
         print(f"settle_us = {measure.worst_max(settle_s)[1] * 1e6:.3f}")
     if len(vg) == len(args.ramps):
         print(f"release_vg_mv = {measure.worst_max(vg)[1] * 1e3:.4f}")
+    if len(peak) == len(args.ramps):
+        print(f"release_peak_mv = {measure.worst_max(peak)[1] * 1e3:.4f}")
     if len(vg_settle) == len(args.ramps):
         print(f"release_settle_us = {measure.worst_max(vg_settle)[1] * 1e6:.3f}")
     if len(fits) == len(args.ramps):

@@ -17,9 +17,9 @@ Xota2 o1p o1n outp outn vref1 isrc3 cmfb2 cmfb2 vdd vss ota2
 * nmos 2 x 100u/0.45u: about 50 Ohm at mid-rail and ss_cold, a fortieth of the bridge's 2 kOhm
 XSIa inp short inn vss sg13_hv_nmos w=100u l=0.45u ng=10
 XSIb inn short inp vss sg13_hv_nmos w=100u l=0.45u ng=10
-* pmos 2 x 100u/0.45u: 25-50 Ohm at vdd - 0.3 V, against 6-12 Ohm for the nmos at 0.3 V (release bench)
-XSIc inp shortb inn vdd sg13_hv_pmos w=100u l=0.45u ng=10
-XSId inn shortb inp vdd sg13_hv_pmos w=100u l=0.45u ng=10
+* pmos 2 x 300u/0.45u: the bridge signal left across the short is stored on Cin when hold opens
+XSIc inp shortb inn vdd sg13_hv_pmos w=300u l=0.45u ng=30
+XSId inn shortb inp vdd sg13_hv_pmos w=300u l=0.45u ng=30
 
 * slow release of the short
 * Its gates are held at the rails while holdi is high, then ramped across the supply by iref's
@@ -30,7 +30,7 @@ XHIn holdib holdi vss vss sg13_hv_nmos w=1u l=0.5u
 XSRp short holdib vdd vdd sg13_hv_pmos w=2u l=0.5u
 XSRn shortb holdi vss vss sg13_hv_nmos w=1u l=0.5u
 XCSn short vss cap_cmim w=70u l=70u
-XCSp shortb vss cap_cmim w=70u l=70u
+XCSp shortb vss cap_cmim w=65u l=65u
 
 * estimated wire loads between blocks
 XWp1 p1 vss cparasitic c=40f

@@ -749,6 +749,7 @@ class PostStartup(unittest.TestCase):
                 first = 8e-3 * np.exp(-12e-6 / 40e-6)
                 self.assertAlmostEqual(fig["release_vg_mv"], 1e3 * first, delta=1.5)
                 self.assertGreater(fig["release_vg_mv"], 4.0)
+                self.assertAlmostEqual(fig["release_peak_mv"], fig["release_vg_mv"], delta=0.01)
 
     def test_release_ends_with_holdi(self):
         # hold falls at 198 us, holdi ramps down from 200 us to 206 us and crosses 10 % at 205.4 us:
@@ -815,6 +816,8 @@ class PostStartup(unittest.TestCase):
                 self.assertEqual(rc, 0, err)
                 self.assertAlmostEqual(fig["release_charge_mv"], 0.05, delta=0.001)
                 self.assertAlmostEqual(fig["short_ramp_fast_us"], 135.0, delta=0.5)
+                # the bump fills two whole periods, so the largest mean is the bump on the level
+                self.assertAlmostEqual(fig["release_peak_mv"], 1.05, delta=0.01)
 
     def test_charge_after_the_supply(self):
         # on the slow ramp holdi falls at 801 us, the signal reaches the pins at 821 us and the supply
@@ -895,6 +898,10 @@ class PostRelease(unittest.TestCase):
                 self.assertAlmostEqual(fig["release_b_mv"], 1e3 * level, delta=0.002)
                 self.assertAlmostEqual(fig["release_r"], math.exp(-10 / 15), delta=0.05)
                 self.assertAlmostEqual(fig["short_ramp_us"], 72.0, delta=0.5)
+                # the largest mean is the first whole period after holdi's fall, 200-210 us, of the
+                # 2 mV decay from 190 us
+                first = 2e-3 * 1.5 * (math.exp(-10 / 15) - math.exp(-20 / 15)) + level
+                self.assertAlmostEqual(fig["release_peak_mv"], 1e3 * first, delta=0.01)
 
     def test_fit_waits_for_the_signal(self):
         # a 1 mV bump while the signal is still arriving at 245 us must stay out of the fit
@@ -916,6 +923,13 @@ class PostRelease(unittest.TestCase):
             self.assertIn("need 340.0 us", err)
             self.assertNotIn("release_charge_mv", fig)
             self.assertIn("short_ramp_us", fig)
+            self.assertIn("release_peak_mv", fig)
+            # a record that ends within five periods of the signal's arrival has no peak
+            write_wrdata(Path(d) / "release.txt", release_record(270e-6, 5e-5, t_arrive=45e-6))
+            rc, fig, err = run_post("post_release.py", d)
+            self.assertEqual(rc, 0, err)
+            self.assertIn("before the bridge signal has arrived", err)
+            self.assertNotIn("release_peak_mv", fig)
             # the rows' record: the short still opening and no signal at the pins yet
             write_wrdata(Path(d) / "release.txt", release_record(270e-6, 5e-5, t_short=150e-6, t_arrive=100e-6))
             rc, fig, err = run_post("post_release.py", d)
