@@ -52,7 +52,7 @@ if signal > 0
 end
 
 * mid-rail common mode
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 if signal > 0
   let tstop = tzero + 2 * tstep
 else
@@ -157,7 +157,7 @@ end
 * common mode 0.5 V down and up, each from its own power-up, no signal
 alterparam cm={vdd/2-0.5}
 reset
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 tran 50n $&tzero
 let vod = v(outp) - v(outn)
 let a = tset
@@ -178,7 +178,7 @@ meas tran vtail_lo avg v(xdut.xcore.tail) from=$&b to=$&c
 set vtail_lo = "$&vtail_lo"
 alterparam cm={vdd/2+0.5}
 reset
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 tran 50n $&tzero
 let vod = v(outp) - v(outn)
 let a = tset

@@ -29,7 +29,7 @@ let gain_nom = 100
 * largest drift between the two windows, uV at the input
 let drift_max = 1
 
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 tran 50n $&tstop
 let vod = v(outp) - v(outn)
 let a = tset
@@ -46,7 +46,7 @@ set vo_lo1 = "$&vo_lo1"
 
 alterparam duty=0.501
 reset
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 tran 50n $&tstop
 let vod = v(outp) - v(outn)
 let a = tset

@@ -26,7 +26,7 @@ Con outn 0 10p
 
 
 .control
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(bp) v(bn) v(xdut.hold)

@@ -21,7 +21,7 @@ Con outn 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 save v(xdut.xcore.fa) v(xdut.xcore.fb) v(xdut.hold)
 tran 20n 60u
 meas tran hold_max max v(xdut.hold) from=0 to=60u

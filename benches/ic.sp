@@ -35,7 +35,7 @@ Cop outp 0 10p
 Con outn 0 10p
 
 .control
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 * the ac solves its own operating point (the transient power-up), kept by keepopinfo as op1
 option keepopinfo
 ac lin 1 1k 1k
@@ -72,7 +72,7 @@ if abs(($t_hot) - 27) lt 0.01
 else
   * the deck's .temp comes back on reset, so the option follows it
   reset
-  optran 0 0 0 $&pustep 400u 0
+  optran 0 0 0 $&pustep $&puend 0
   option temp=27
   option keepopinfo
   ac lin 1 1k 1k

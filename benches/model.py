@@ -418,7 +418,7 @@ Rclk clks clk 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 option keepopinfo
 
 * loop gain and forward gain at {f_gain:g} Hz, differential injection at the outputs
@@ -706,7 +706,7 @@ Rclk clks clk 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 save v(xp) v(xn) v(hold) i(vimeas)
 tran 50n {stop:g}
 meas tran hold_max max v(hold) from=0 to={stop:g}

@@ -22,7 +22,7 @@ Cop outp 0 10p
 Con outn 0 10p
 
 .control
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 * the noise analysis solves its own operating point (the transient power-up), so the power-up
 * clamps are checked through the gain: 21-23 dB at 100 kHz at the corners, -121 dB with hold and
 * holdi forced high at tt

@@ -44,7 +44,7 @@ Cop xp 0 10p
 Con xn 0 10p
 
 .control
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 * ngspice solves the operating point afresh before each ac (the ac solution overwrites the last
 * one), so each loop below powers up once; keepopinfo keeps each of those points as op1, op2, ...
 option keepopinfo
@@ -137,7 +137,7 @@ end
 * main loop again at 27 C, for the bandwidth's drift over temperature
 * the deck's .temp comes back on reset, so the option follows it
 reset
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 option temp=27
 alter @vref[acmag] = 0
 alter @vc1[acmag] = 0

@@ -1,10 +1,12 @@
 * startup - supply ramps of 1 us and 1 ms with 10 mV on the bridge: IMON at the end, output settling,
 * the virtual nodes after release and the charge that stays on them (rows startup_iref, startup_time,
-* release_vg, release_charge)
+* release_signal, release_charge, release_peak)
 .include cells/ccia.spice
 * 40 ns steps, because with 45 and 50 ns ngspice stops ss_cold's slow ramp in iref's ptat core
 * while the reference starts (timestep too small)
 .param tramp=1u tch=10u tmax=40n
+* cmpos=0 puts the bridge at 0.3 V, cmpos=1 at vdd - 0.3 V, the rows' own at mid-rail
+.param cmpos=0.5 cm={0.3 + cmpos * (vdd - 0.6)}
 .csparam tmax={tmax}
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -13,8 +15,8 @@ Xdut inp inn outp outn clk vdd 0 0 0 0 imon vdd vss ccia
 vimon imon 0 0
 
 * bridge supplied from vdd: 1 kOhm each side, 10 mV at full supply
-Ebp bp 0 vol='v(vdd)/2 + 5m*v(vdd)/vdd'
-Ebn bn 0 vol='v(vdd)/2 - 5m*v(vdd)/vdd'
+Ebp bp 0 vol='(cm + 5m) * v(vdd) / vdd'
+Ebn bn 0 vol='(cm - 5m) * v(vdd) / vdd'
 Rbp bp inp 1k
 Rbn bn inn 1k
 

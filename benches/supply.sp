@@ -20,7 +20,7 @@ Cop outp 0 10p
 Con outn 0 10p
 
 .control
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 save i(vidd) i(vclk) v(xdut.hold)
 tran 20n 100u
 meas tran hold_max max v(xdut.hold) from=0 to=100u

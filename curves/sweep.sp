@@ -24,7 +24,7 @@ Con outn 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-optran 0 0 0 $&pustep 400u 0
+optran 0 0 0 $&pustep $&puend 0
 noise v(outp,outn) vsig dec 10 0.1 10meg
 setplot noise1
 let gain = onoise_spectrum / inoise_spectrum
