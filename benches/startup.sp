@@ -7,7 +7,7 @@
 .param tramp=1u tch=10u tmax=40n
 * cmpos=0 puts the bridge at 0.3 V, cmpos=1 at vdd - 0.3 V, the rows' own at mid-rail
 .param cmpos=0.5 cm={0.3 + cmpos * (vdd - 0.6)}
-.csparam tmax={tmax}
+.csparam tmax={tmax} cmpos={cmpos}
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
