@@ -382,7 +382,7 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
-Xiref trim4 trim3 trim2 trim1 trim0 imon bsnk1 bsnk2 bsrc1 bsrc2 bsrc3 isnk3 isrc4 hold holdi reg reg vdd vss iref
+Xiref trim4 trim3 trim2 trim1 trim0 imon bsnk1 bsnk2 bsrc1 bsrc2 bsrc3 hold holdi reg reg vdd vss iref
 vb1 bsnk1 isnk1 0
 vb2 bsnk2 isnk2 0
 vb3 bsrc1 isrc1 0

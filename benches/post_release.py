@@ -13,9 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from ccia import measure, waves  # noqa: E402
 
-COLUMNS = ["vdd", "vgd", "holdi", "short", "shortb", "vin"]
-# holdi has fallen through this fraction of the supply, and the gates of the input short are this
-# close to their off rail at the end of the short's ramp
+COLUMNS = ["vdd", "vgd", "holdi", "vin"]
+# holdi has fallen through this fraction of the supply
 RELEASED = 0.1
 # the fit starts once the chop-period means of the signal at the pins stay within this fraction of
 # their final value
@@ -41,10 +40,6 @@ def main(argv=None):
         t = w["time"]
         rail = w["vdd"][-1]
         t_fall = measure.last_fall(t, w["holdi"], RELEASED * rail)
-        drive = (w["short"], rail - w["shortb"])
-        if max(d[-1] for d in drive) < RELEASED * rail:
-            t_open = max(measure.last_fall(t, d, RELEASED * rail) for d in drive)
-            print(f"short_ramp_us = {(t_open - t_fall) * 1e6:.2f}")
         centres, means = measure.period_means(t, w["vin"], args.period, args.t0)
         if abs(means[-1]) < ARRIVING * args.signal:
             print(f"post_release: no peak and no fit, the last chop period holds {means[-1] * 1e3:.3f} mV "

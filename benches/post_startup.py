@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 from ccia import measure, waves  # noqa: E402
 
-COLUMNS = ["vdd", "vout", "vin", "imon", "hold", "vgd", "holdi", "short", "shortb", "vpins"]
+COLUMNS = ["vdd", "vout", "vin", "imon", "hold", "vgd", "holdi", "vpins"]
 # the release ends when holdi, which opens the input short and the output clamps, has fallen to this
 # fraction of the supply, so no window holds the moment the bridge signal reaches Cin
 RELEASED = 0.1
@@ -22,8 +22,6 @@ RELEASED = 0.1
 # falls before the supply has settled.
 ARRIVED = 1e-3
 SETTLED = 1e-3
-# the input short's ramp ends when both its gates are within this fraction of their off rail
-OPENED = 0.1
 
 
 def imon_end(w, period, t0):
@@ -54,16 +52,6 @@ def release(w, period, t0):
     return t_fall, centres[after], means[after]
 
 
-def opened(w):
-    """End of the input short's ramp, both gates within OPENED of their off rail; None past the record."""
-    t = w["time"]
-    rail = w["vdd"][-1]
-    drive = (w["short"], rail - w["shortb"])
-    if max(d[-1] for d in drive) >= OPENED * rail:
-        return None
-    return max(measure.last_fall(t, d, OPENED * rail) for d in drive)
-
-
 def arrived(w, period, t0, t_fall):
     """Start of the first chop period after which the signal at the pins stays within ARRIVED of its final value."""
     centres, means = measure.period_means(w["time"], w["vpins"], period, t0)
@@ -91,7 +79,7 @@ def main(argv=None):
     parser.add_argument("--flat", type=float, default=5e-6,
                         help="spread of drifting means taken as settled in the fit, V")
     args = parser.parse_args(argv)
-    imon, settle_s, vg, peak, vg_settle, ramp, fits = {}, {}, {}, {}, {}, {}, {}
+    imon, settle_s, vg, peak, vg_settle, fits = {}, {}, {}, {}, {}, {}
     failed, unsettled = [], []
     for name in args.ramps:
         try:
@@ -104,9 +92,6 @@ def main(argv=None):
                 vg_settle[name] = measure.settle_below(centres, means, t_fall, args.vg_bound)
             except measure.NeverSettles as err:
                 unsettled.append(f"{name} ramp, virtual nodes: {err}")
-            t_open = opened(w)
-            if t_open is not None:
-                ramp[name] = t_open - t_fall
             try:
                 t_start = max(arrived(w, args.period, args.t0, t_fall), supplied(w))
                 fits[name] = measure.decay_after(w["time"], w["vgd"], args.period, args.t0, t_start,
@@ -139,8 +124,6 @@ def main(argv=None):
             print(f"imon_{name}_ua = {imon[name] * 1e6:.4f}")
         if name in settle_s:
             print(f"settle_{name}_us = {settle_s[name] * 1e6:.3f}")
-        if name in ramp:
-            print(f"short_ramp_{name}_us = {ramp[name] * 1e6:.2f}")
         if name in fits:
             fit = fits[name]
             print(f"release_b_{name}_mv = {fit.b * 1e3:.5f}")

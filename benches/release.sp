@@ -29,14 +29,12 @@ Con outn 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(xdut.hold) v(xdut.holdi) v(xdut.short) v(xdut.shortb) v(inp) v(inn) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
+save v(vdd) v(xdut.hold) v(xdut.holdi) v(inp) v(inn) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 tran $&tmax $&tstop uic
 let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
 let vin = v(inp) - v(inn)
-let short = v(xdut.short)
-let shortb = v(xdut.shortb)
 let holdi = v(xdut.holdi)
-wrdata release.txt vdd vgd holdi short shortb vin
+wrdata release.txt vdd vgd holdi vin
 let vhalf = vfull / 2
 let vlow = vfull / 10
 meas tran t_hold when v(xdut.hold)=$&vhalf fall=last

@@ -31,7 +31,7 @@ Con outn 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(outp) v(outn) v(bp) v(bn) v(inp) v(inn) i(vimon) v(xdut.hold) v(xdut.holdi) v(xdut.short) v(xdut.shortb) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
+save v(vdd) v(outp) v(outn) v(bp) v(bn) v(inp) v(inn) i(vimon) v(xdut.hold) v(xdut.holdi) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
 
 tran $&tmax 600u uic
 let vout = v(outp) - v(outn)
@@ -41,10 +41,8 @@ let imon = i(vimon)
 let hold = v(xdut.hold)
 let holdi = v(xdut.holdi)
 let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
-let short = v(xdut.short)
-let shortb = v(xdut.shortb)
 let vpins = v(inp) - v(inn)
-wrdata startup_fast.txt vdd vout vin imon hold vgd holdi short shortb vpins
+wrdata startup_fast.txt vdd vout vin imon hold vgd holdi vpins
 
 alterparam tramp=1m
 reset
@@ -56,9 +54,7 @@ let imon = i(vimon)
 let hold = v(xdut.hold)
 let holdi = v(xdut.holdi)
 let vgd = v(xdut.xcore.vgp) - v(xdut.xcore.vgn)
-let short = v(xdut.short)
-let shortb = v(xdut.shortb)
 let vpins = v(inp) - v(inn)
-wrdata startup_slow.txt vdd vout vin imon hold vgd holdi short shortb vpins
+wrdata startup_slow.txt vdd vout vin imon hold vgd holdi vpins
 .endc
 .end

@@ -28,7 +28,7 @@ vdd vdd 0 pwl(0 0 20u {{vdd}})
 vss vss 0 0
 * trim pins: static levels
 {bits}
-xref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 isnk3 isrc4 hold holdi reg_o reg_o vdd vss iref
+xref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi reg_o reg_o vdd vss iref
 * tester holds imon; the current sourced into the pin enters vmon's + node
 vmon imon 0 {pin_v}
 * bias loads: diode-connected devices on each sink and source

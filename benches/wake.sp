@@ -5,7 +5,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 
 * code 16
-Xiref vdd 0 0 0 0 imon isnk1 isnk2 isrc1 isrc2 isrc3 isnk3 isrc4 hold holdi reg reg vdd vss iref
+Xiref vdd 0 0 0 0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi reg reg vdd vss iref
 vimon imon 0 0
 
 * the bias outputs into diode loads as in the amplifier

@@ -5,32 +5,25 @@
 .subckt ccia inp inn outp outn clk trim4 trim3 trim2 trim1 trim0 imon vdd vss
 
 * reference: each loop-break pair joined by one net
-Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 short shortb hold holdi reg reg vdd vss iref
+Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi reg reg vdd vss iref
 Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss clkgen
 Xcore inp inn outp outn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold holdi p1 p1b p2 p2b d1 d1b d2 d2b
 + vdd cmfb1 cmfb1 vdd vss core
 Xota2 o1p o1n outp outn vref1 isrc3 cmfb2 cmfb2 vdd vss ota2
 
-* power-up short across the bridge, released after holdi has let the virtual nodes float
+* power-up short across the bridge, opened by holdi with core's output clamps, after hold has let the
+* virtual nodes float, so Cin keeps no signal charge at release
 * a transmission gate, because an nmos alone has no gate drive at an input common mode of vdd - 0.3 V
 * each polarity in two halves with drain and source swapped, so inp and inn see the same junctions
 * nmos 2 x 100u/0.45u: about 50 Ohm at mid-rail and ss_cold, a fortieth of the bridge's 2 kOhm
-XSIa inp short inn vss sg13_hv_nmos w=100u l=0.45u ng=10
-XSIb inn short inp vss sg13_hv_nmos w=100u l=0.45u ng=10
-* pmos 2 x 300u/0.45u: the bridge signal left across the short is stored on Cin when hold opens
-XSIc inp shortb inn vdd sg13_hv_pmos w=300u l=0.45u ng=30
-XSId inn shortb inp vdd sg13_hv_pmos w=300u l=0.45u ng=30
-
-* slow release of the short
-* Its gates are held at the rails while holdi is high, then ramped across the supply by iref's
-* thirty-second-unit sink and source (about 340 us at tt, 200 us at ff_hot), so the bridge signal
-* reaches Cin 60 to 120 us after holdi and over some 20 us instead of as a step.
+XSIa inp holdi inn vss sg13_hv_nmos w=100u l=0.45u ng=10
+XSIb inn holdi inp vss sg13_hv_nmos w=100u l=0.45u ng=10
+* pmos 2 x 300u/0.45u: the bridge signal left across the short is stored on Cin when hold opens, and
+* at vdd - 0.3 V only the pmos conducts
+XSIc inp holdib inn vdd sg13_hv_pmos w=300u l=0.45u ng=30
+XSId inn holdib inp vdd sg13_hv_pmos w=300u l=0.45u ng=30
 XHIp holdib holdi vdd vdd sg13_hv_pmos w=2u l=0.5u
 XHIn holdib holdi vss vss sg13_hv_nmos w=1u l=0.5u
-XSRp short holdib vdd vdd sg13_hv_pmos w=2u l=0.5u
-XSRn shortb holdi vss vss sg13_hv_nmos w=1u l=0.5u
-XCSn short vss cap_cmim w=70u l=70u
-XCSp shortb vss cap_cmim w=65u l=65u
 
 * estimated wire loads between blocks
 XWp1 p1 vss cparasitic c=40f
@@ -52,6 +45,4 @@ XWb5 isrc3 vss cparasitic c=20f
 XWh hold vss cparasitic c=20f
 XWhi holdi vss cparasitic c=20f
 XWhib holdib vss cparasitic c=20f
-XWs short vss cparasitic c=20f
-XWsb shortb vss cparasitic c=20f
 .ends ccia

@@ -1,4 +1,4 @@
-.subckt iref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 isnk3 isrc4 hold holdi reg_o reg_i vdd vss
+.subckt iref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi reg_o reg_i vdd vss
 * ptat core, 0.5 uA: dV = n UT ln 8 across R1
 * unit pmos of the pair: 20 fingers, IC about 0.05, area for matching
 XP1 pgp pgp vdd vdd sg13_hv_pmos w=200u l=2u ng=20
@@ -130,15 +130,11 @@ XPM4 imon pg vdd vdd sg13_hv_pmos w=4u l=4u
 XPS1 isrc1 pg vdd vdd sg13_hv_pmos w=4u l=4u
 XPS2 isrc2 pg vdd vdd sg13_hv_pmos w=4u l=4u
 XPS3 isrc3 pg vdd vdd sg13_hv_pmos w=4u l=4u
-* a thirty-second unit, for the input short's slow release
-XPS4 isrc4 pg vdd vdd sg13_hv_pmos w=1u l=32u
 XPN ng pg vdd vdd sg13_hv_pmos w=4u l=4u
 * nmos mirror, unit 2.5 uA: diode and sinks
 XND ng ng vss vss sg13_hv_nmos w=2u l=4u
 XNS1 isnk1 ng vss vss sg13_hv_nmos w=2u l=4u
 XNS2 isnk2 ng vss vss sg13_hv_nmos w=2u l=4u
-* a thirty-second unit, for the input short's slow release
-XNS3 isnk3 ng vss vss sg13_hv_nmos w=0.5u l=32u
 *
 * start-up: leaker minus output copy, the rest mirrored as injection
 * leaker: about 0.5 uA, always on

@@ -12,7 +12,7 @@ vt3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vt2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vt1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vt0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
-Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 isnk3 isrc4 hold holdi reg reg vdd vss iref
+Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi reg reg vdd vss iref
 
 * the tester holds IMON at 1 V
 vmon imon 0 1

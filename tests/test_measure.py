@@ -700,7 +700,7 @@ class PostStabDrift(unittest.TestCase):
 
 
 def startup_record(t_ramp, tau, gain=100.0, t_end=1.6e-3, imon_end=10e-6, seed=3,
-                   t_release=None, vg0=5e-3, tau_vg=20e-6, vg_level=0.0, t_short=80e-6, t_arrive=20e-6,
+                   t_release=None, vg0=5e-3, tau_vg=20e-6, vg_level=0.0, t_arrive=20e-6,
                    step=1e-6):
     t = uneven_time(t_end, step, seed)
     vdd = 3.3 * np.clip(t / t_ramp, 0, 1)
@@ -711,12 +711,11 @@ def startup_record(t_ramp, tau, gain=100.0, t_end=1.6e-3, imon_end=10e-6, seed=3
     t_release = t_ramp + 100e-6 if t_release is None else t_release
     hold = np.where(t < t_release, vdd, 0.0)
     holdi = np.where(t < t_release + 1e-6, vdd, 0.0)
-    short = vdd * np.clip(1 - (t - t_release - 1e-6) / t_short, 0, 1)
     vgd = (vg0 * np.exp(-np.clip(t - t_release, 0, None) / tau_vg) + vg_level) * (t >= t_release)
     vgd = vgd + 0.01 * np.sin(2 * np.pi * t / T)
     vpins = 10e-3 * vdd / 3.3 * (t >= t_release + t_arrive)
     return {"time": t, "vdd": vdd, "vout": vout, "vin": vin, "imon": imon, "hold": hold, "vgd": vgd,
-            "holdi": holdi, "short": short, "shortb": vdd - short, "vpins": vpins}
+            "holdi": holdi, "vpins": vpins}
 
 
 class PostStartup(unittest.TestCase):
@@ -797,27 +796,20 @@ class PostStartup(unittest.TestCase):
 
     def test_charge_after_the_signal(self):
         # the signal reaches the pins 45 us after release, after a 1 mV bump from 20 us to 40 us that
-        # must stay out of the fit, which sees 50 uV alone; one gate ramps over 60 us, the other over
-        # 150 us, which is at 10 % of its rail 135 us after holdi
-        for slow_gate in ("short", "shortb"):
-            with self.subTest(slow_gate=slow_gate), tempfile.TemporaryDirectory() as d:
-                for name, ramp in (("fast", 1e-6), ("slow", 1e-3)):
-                    w = startup_record(ramp, 30e-6, vg0=0.0, vg_level=5e-5, t_arrive=45e-6, step=0.1e-6)
-                    t, vdd = w["time"], w["vdd"]
-                    t_release = ramp + 100e-6
-                    quick = vdd * np.clip(1 - (t - t_release - 1e-6) / 60e-6, 0, 1)
-                    slow = vdd * np.clip(1 - (t - t_release - 1e-6) / 150e-6, 0, 1)
-                    w["short"] = slow if slow_gate == "short" else quick
-                    w["shortb"] = vdd - (quick if slow_gate == "short" else slow)
-                    bump = (t > t_release + 20e-6) & (t < t_release + 40e-6)
-                    w["vgd"] = w["vgd"] + 1e-3 * bump
-                    write_wrdata(Path(d) / f"startup_{name}.txt", w)
-                rc, fig, err = run_post("post_startup.py", d)
-                self.assertEqual(rc, 0, err)
-                self.assertAlmostEqual(fig["release_charge_mv"], 0.05, delta=0.001)
-                self.assertAlmostEqual(fig["short_ramp_fast_us"], 135.0, delta=0.5)
-                # the bump fills two whole periods, so the largest mean is the bump on the level
-                self.assertAlmostEqual(fig["release_peak_mv"], 1.05, delta=0.01)
+        # must stay out of the fit, which sees 50 uV alone
+        with tempfile.TemporaryDirectory() as d:
+            for name, ramp in (("fast", 1e-6), ("slow", 1e-3)):
+                w = startup_record(ramp, 30e-6, vg0=0.0, vg_level=5e-5, t_arrive=45e-6, step=0.1e-6)
+                t = w["time"]
+                t_release = ramp + 100e-6
+                bump = (t > t_release + 20e-6) & (t < t_release + 40e-6)
+                w["vgd"] = w["vgd"] + 1e-3 * bump
+                write_wrdata(Path(d) / f"startup_{name}.txt", w)
+            rc, fig, err = run_post("post_startup.py", d)
+            self.assertEqual(rc, 0, err)
+            self.assertAlmostEqual(fig["release_charge_mv"], 0.05, delta=0.001)
+            # the bump fills two whole periods, so the largest mean is the bump on the level
+            self.assertAlmostEqual(fig["release_peak_mv"], 1.05, delta=0.01)
 
     def test_charge_after_the_supply(self):
         # on the slow ramp holdi falls at 801 us, the signal reaches the pins at 821 us and the supply
@@ -874,21 +866,19 @@ class PostStartup(unittest.TestCase):
             self.assertNotIn("iref_min_ua", fig)
 
 
-def release_record(t_end, level, tau_vg=15e-6, t_release=190e-6, t_short=80e-6, t_arrive=25e-6):
+def release_record(t_end, level, tau_vg=15e-6, t_release=190e-6, t_arrive=25e-6):
     t = uneven_time(t_end, 0.1e-6, seed=7)
     vdd = np.full_like(t, 3.3)
-    short = 3.3 * np.clip(1 - (t - t_release) / t_short, 0, 1)
     vgd = (2e-3 * np.exp(-np.clip(t - t_release, 0, None) / tau_vg) + level) * (t >= t_release)
     vgd = vgd + 0.01 * np.sin(2 * np.pi * t / T)
     vin = np.where(t < t_release + t_arrive, 4e-5, 10e-3)
     return {"time": t, "vdd": vdd, "vgd": vgd, "holdi": np.where(t < t_release, 3.3, 0.0),
-            "short": short, "shortb": 3.3 - short, "vin": vin}
+            "vin": vin}
 
 
 class PostRelease(unittest.TestCase):
     def test_known_answer_both_signs(self):
-        # the signal reaches the pins at 215 us, so the fit runs from 220 us; the gates reach 10 % of
-        # their off rail 72 us after holdi
+        # the signal reaches the pins at 215 us, so the fit runs from 220 us
         for level in (5e-5, -1e-4):
             with self.subTest(level=level), tempfile.TemporaryDirectory() as d:
                 write_wrdata(Path(d) / "release.txt", release_record(340e-6, level))
@@ -897,7 +887,6 @@ class PostRelease(unittest.TestCase):
                 self.assertAlmostEqual(fig["release_charge_mv"], 1e3 * abs(level), delta=0.002)
                 self.assertAlmostEqual(fig["release_b_mv"], 1e3 * level, delta=0.002)
                 self.assertAlmostEqual(fig["release_r"], math.exp(-10 / 15), delta=0.05)
-                self.assertAlmostEqual(fig["short_ramp_us"], 72.0, delta=0.5)
                 # the largest mean is the first whole period after holdi's fall, 200-210 us, of the
                 # 2 mV decay from 190 us
                 first = 2e-3 * 1.5 * (math.exp(-10 / 15) - math.exp(-20 / 15)) + level
@@ -922,7 +911,6 @@ class PostRelease(unittest.TestCase):
             self.assertIn("no fit", err)
             self.assertIn("need 340.0 us", err)
             self.assertNotIn("release_charge_mv", fig)
-            self.assertIn("short_ramp_us", fig)
             self.assertIn("release_peak_mv", fig)
             # a record that ends within five periods of the signal's arrival has no peak
             write_wrdata(Path(d) / "release.txt", release_record(270e-6, 5e-5, t_arrive=45e-6))
@@ -930,8 +918,8 @@ class PostRelease(unittest.TestCase):
             self.assertEqual(rc, 0, err)
             self.assertIn("before the bridge signal has arrived", err)
             self.assertNotIn("release_peak_mv", fig)
-            # the rows' record: the short still opening and no signal at the pins yet
-            write_wrdata(Path(d) / "release.txt", release_record(270e-6, 5e-5, t_short=150e-6, t_arrive=100e-6))
+            # no signal at the pins yet
+            write_wrdata(Path(d) / "release.txt", release_record(270e-6, 5e-5, t_arrive=100e-6))
             rc, fig, err = run_post("post_release.py", d)
             self.assertEqual(rc, 0, err)
             self.assertIn("no fit", err)
