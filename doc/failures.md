@@ -308,3 +308,42 @@ delay. The taps now stay within 0.11 V of the rails at the three corners, the ch
 demodulator's switching still sits in the middle of the dead time. The NAND's stack node still dips
 0.2 V below VSS when CLK falls while the stack's lower device is off, short of a junction's
 conduction.
+
+## The output common mode fell with the signal
+Cause: CMFB2 sensed each output with a gate-sensing pair that steers fully at about +-0.35 V, while
+each output swings +-0.5 V at full scale. At ss_cold the output common mode read 1.160 V at +-1 V
+differential against VDD/2 = 1.5 V (`signoff sim signoff/ccia.toml dc --corner ss_cold`, nominal
+die, 2026-12-26), and the low output came within 0.22 V of its driver's saturation.
+Fix: CMFB2 senses the average of the outputs through two strings of 24 rhigh segments (about
+21 MOhm a side at tt) with 1 pF feed-forward capacitors, into one 20u/2u pair against vmid. A first
+sizing with a 4u/4u pair left 42-68 mV of common-mode error, because CMFB1 holds o1 about 60 mV
+above vref1 and the drivers then carry about 1 uA more than the load replica; the wider pair holds
+the error to 17-28 mV. Without the feed-forward capacitors pm_cmfb2 fell to about 33 deg at ff_hot.
+
+## Opening the input short slowly delayed the start-up at the ends of the common-mode range
+Cause: the input short's gates were ramped by 1/32 of the bias unit into 70 um capacitors, so that
+the bridge signal reached Cin gradually. A linear gate ramp turns the short off where the gate
+passes the input common mode plus a threshold, which is 30 % of the ramp at mid-rail but 70 % at
+0.3 V and at VDD - 0.3 V, and the ramp itself took 200 us at ff_hot and 630 us at ss_cold. At
+ss_cold with the bridge at 0.3 V or VDD - 0.3 V the signal reached the pins 540-590 us after the
+1 us supply ramp, beyond the start-up time of 500 us, and the mid-rail start-up time grew from 294 us
+to 424 us. The release rows then read a chop period before the signal arrived.
+Fix: the short is driven by holdi again, so the bridge signal reaches Cin as a step when the clamps
+open. The first chop period after release still holds the loop's settling of that step
+(signoff/pending).
+
+## The bridge signal left across the input short stayed on the virtual nodes
+Cause: the short's resistance leaves a fraction of the 10 mV on the bridge between INP and INN, and
+the chopper puts that fraction on Cin when hold opens. At VDD - 0.3 V only the PMOS halves conduct,
+and with 2 x 100u/0.45u the residual of 0.15 mV left -0.10 mV between vgp and vgn at tt, which
+drained by only 10 % in 0.9 ms (`signoff sim signoff/ccia.toml release --at cmpos=1 --at
+tstop=1.5m`, settled level of the decay fit).
+Fix: PMOS halves of 2 x 300u/0.45u. The fitted level reads 0.004-0.030 mV at either end of the
+common-mode range at tt, ss_cold and ff_hot (row release_charge_cm of the crossings).
+
+## A faster power-up ramp stopped a bench in the PTAT core
+Cause: with a 10 us supply rise the hold timer runs out by 238 us at every crossing, so the transient
+operating point could end at 280 us in place of 400 us, about 4 s less for every power-up. The
+noise bench's power-up at tt then stopped with 'timestep too small' at iref's pgp, and completed
+with 90 ns steps or with the 100 us rise, both reading 22.48 nV/rtHz.
+Fix: the 100 us rise and 400 us stay.
