@@ -45,6 +45,7 @@ crossings: cells layout
 	status=0; \
 	signoff sim crossings/ccia.toml trim glitch noise stab startup release --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
 	signoff sim crossings/ccia.toml dc --corner $(CROSSINGS) --samples 0 --at full=0 -j $(JOBS) --out build/crossings/dc || status=1; \
+	signoff sim crossings/ccia.toml release --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/crossings/release_lock || status=1; \
 	exit $$status
 
 # the datasheet's curves, outside CI: sweeps at typical into build/curves, then doc/*.png from them and

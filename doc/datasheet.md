@@ -60,9 +60,21 @@ start-up time of the table below.
 In operation CLK drives clkgen, whose p phases (break before make) switch the input and feedback
 choppers and whose d phases (make before break) switch the demodulator, so no fold node is ever left
 open. The output carries the demodulated offset of the first stage as a triangle at 100 kHz on top
-of the signal, and a following converter should average over whole chop periods. With CLK held
-static the choppers stay in one phase and the amplifier is a continuous-time amplifier with the
-offset of its first stage.
+of the signal, and a following converter should average over whole chop periods. ota2's CMFB2
+senses the average of OUTP and OUTN through two strings of the kit's rhigh (about 21 MOhm a side at
+tt) with 1 pF feed-forward capacitors, so the output common mode stays at VDD/2 over the whole
+swing.
+
+If CLK stops, the choppers stay in one phase and the amplifier becomes a continuous-time amplifier
+whose input carries ota1's own offset: within about 30 us the output moves by the noise gain
+(1 + Cin/Cfb, about 107) times that offset, about 0.25 V for a 2.3 mV die, and then drifts as the
+offset charges Cfb through the bias network. A clock-loss detector in clkgen, armed by the first
+CLK edges after power-up, raises hold and holdi about 200 us after the last edge (185-208 us on the
+mismatch dies at tt), which clamps the virtual nodes, the outputs and the input short as at
+power-up. The first edges of the returning clock release hold, and holdi about 2 us later, and the
+output's chop-period mean is back within 0.03 mV of its value before the stop 500 us later. A clock
+held static from power-up never arms the detector. The step before the detector trips is not
+bounded yet (rows clock_stop and clock_stop_return below).
 
 The duty of CLK enters the offset, because ota1's own offset is demodulated to Vos (2D - 1). This
 is why the duty is specified to 50 +- 0.1 %.

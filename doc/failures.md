@@ -347,3 +347,25 @@ operating point could end at 280 us in place of 400 us, about 4 s less for every
 noise bench's power-up at tt then stopped with 'timestep too small' at iref's pgp, and completed
 with 90 ns steps or with the 100 us rise, both reading 22.48 nV/rtHz.
 Fix: the 100 us rise and 400 us stay.
+
+## A stopped clock steps the output before any detector can act
+Cause: with CLK static the choppers stay in one phase, and ota1's own offset reaches the output
+through the noise gain 1 + Cin/Cfb (about 107) within the loop's settling, with a time constant of
+about 15 us, before it drifts on through the bias network. The clock-loss detector's clamps stop
+the drift but not this step. On four mismatch dies at tt (`signoff sim signoff/ccia.toml clock_stop
+--corner tt --samples 4`, 2026-12-26, 1 ms stops for the shorter timeouts) the largest excursion
+read:
+
+| timer capacitor | timeout | stop_walk_mv, dies 1-4 | stop_return_mv |
+|---|---|---|---|
+| 22u x 22u | 185-208 us | 248.0, 76.8, 128.7, (stopped) | 0.011-0.021 |
+| 7u x 7u | 28.4-28.7 us | 196.8, 60.7, (stopped), 133.9 | 0.002-0.003 |
+| 4u x 4u | 13.3-14.9 us | 135.5, 42.1, 71.1, 93.2 | 0.001-0.003 |
+
+A timeout short enough to catch the step (below 5 us) would trip on every low half of a 100 kHz
+clock. Die 1's 248 mV is the noise gain times about 2.3 mV of ota1 offset, so 100 mV holds only on
+dies below about 0.9 mV.
+Fix: none in clkgen. The 200 us timeout stays: the shorter ones miss the row too, and would trip on
+a clock slowed to 17-33 kHz. Row clock_stop stays in signoff/pending: the ripple-reduction loop,
+which nulls ota1's offset at the fold nodes and keeps its correction while the clock is static, is
+the fix.
