@@ -8,8 +8,8 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
-Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 isrc4 hold_powerup reg reg vdd vss iref
-Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b hold_powerup isrc4 hold holdi vdd vss clkgen
+Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi reg reg vdd vss iref
+Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss clkgen
 Xcore inp inn outp outn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold holdi p1 p1b p2 p2b d1 d1b d2 d2b
 + vdd_tail cmfb1 cmfb1 vdd vss core
 Xota2 o1p o1n outp outn vref1 isrc3 cmfb2 cmfb2 vdd vss ota2

@@ -382,13 +382,13 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
-Xiref trim4 trim3 trim2 trim1 trim0 imon bsnk1 bsnk2 bsrc1 bsrc2 bsrc3 isrc4 hold_powerup reg reg vdd vss iref
+Xiref trim4 trim3 trim2 trim1 trim0 imon bsnk1 bsnk2 bsrc1 bsrc2 bsrc3 hold holdi reg reg vdd vss iref
 vb1 bsnk1 isnk1 0
 vb2 bsnk2 isnk2 0
 vb3 bsrc1 isrc1 0
 vb4 bsrc2 isrc2 0
 vb5 bsrc3 isrc3 0
-Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b hold_powerup isrc4 hold holdi vdd vss clkgen
+Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss clkgen
 Xcore inp inn xp xn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold holdi p1 p1b p2 p2b d1 d1b d2 d2b
 + vdd_tail cmfb1 cmfb1 vdd vss core
 vtail vdd vdd_tail 0
@@ -617,8 +617,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 vclk clks 0 pulse(0 {{vdd}} {delay:g} {edge:g} {edge:g} {high:g} {period:g})
 Rclk clks clk 1k
-* clock-loss detector held disarmed, without bias
-Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss hold holdi vdd vss clkgen
+Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss clkgen
 
 * input chopper: bridge on one side, Cin to the virtual node on the other
 vcm bcm 0 {{vdd/2}}

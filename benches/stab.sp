@@ -15,8 +15,8 @@ vt3 trim3 0 {code3*vdd}
 vt2 trim2 0 {code2*vdd}
 vt1 trim1 0 {code1*vdd}
 vt0 trim0 0 {code0*vdd}
-Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 isrc4 hold_powerup rego regi vdd vss iref
-Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b hold_powerup isrc4 hold holdi vdd vss clkgen
+Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi rego regi vdd vss iref
+Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss clkgen
 Xcore inp inn xp xn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold holdi p1 p1b p2 p2b d1 d1b d2 d2b
 + vdd c1o c1i vdd vss core
 Xota2 o1p o1n yp yn vref1 isrc3 c2o c2i vdd vss ota2

@@ -28,7 +28,7 @@ vdd vdd 0 pwl(0 0 20u {{vdd}})
 vss vss 0 0
 * trim pins: static levels
 {bits}
-xref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 isrc4 hold reg_o reg_o vdd vss iref
+xref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi reg_o reg_o vdd vss iref
 * tester holds imon; the current sourced into the pin enters vmon's + node
 vmon imon 0 {pin_v}
 * bias loads: diode-connected devices on each sink and source
@@ -37,7 +37,6 @@ xl2 isnk2 isnk2 vdd vdd sg13_hv_pmos w=2u l=4u
 xl3 isrc1 isrc1 vss vss sg13_hv_nmos w=2u l=4u
 xl4 isrc2 isrc2 vss vss sg13_hv_nmos w=2u l=4u
 xl5 isrc3 isrc3 vss vss sg13_hv_nmos w=2u l=4u
-xl6 isrc4 isrc4 vss vss sg13_hv_nmos w=2u l=4u
 .control
 * a power-up, not an operating point: at some dies Newton, gmin and source stepping and the
 * transient operating point all stop at the PTAT core's gate, where a supply ramp starts it

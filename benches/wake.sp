@@ -5,14 +5,13 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 
 * code 16
-Xiref vdd 0 0 0 0 imon isnk1 isnk2 isrc1 isrc2 isrc3 isrc4 hold reg reg vdd vss iref
+Xiref vdd 0 0 0 0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi reg reg vdd vss iref
 vimon imon 0 0
 
 * the bias outputs into diode loads as in the amplifier
 XMs1 isrc1 isrc1 vss vss sg13_hv_nmos w=2.4u l=4u
 XMs2 isrc2 isrc2 vss vss sg13_hv_nmos w=2.4u l=4u
 XMs3 isrc3 isrc3 vss vss sg13_hv_nmos w=2.4u l=4u
-XMs4 isrc4 isrc4 vss vss sg13_hv_nmos w=2u l=4u
 XMk1 isnk1 isnk1 vdd vdd sg13_hv_pmos w=4u l=2u
 XMk2 isnk2 isnk2 vdd vdd sg13_hv_pmos w=4u l=2u
 

@@ -5,8 +5,8 @@
 .subckt ccia inp inn outp outn clk trim4 trim3 trim2 trim1 trim0 imon vdd vss
 
 * reference: each loop-break pair joined by one net
-Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 isrc4 hold_powerup reg reg vdd vss iref
-Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b hold_powerup isrc4 hold holdi vdd vss clkgen
+Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi reg reg vdd vss iref
+Xclk clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss clkgen
 Xcore inp inn outp outn o1p o1n isnk1 isnk2 isrc1 isrc2 vref1 hold holdi p1 p1b p2 p2b d1 d1b d2 d2b
 + vdd cmfb1 cmfb1 vdd vss core
 Xota2 o1p o1n outp outn vref1 isrc3 cmfb2 cmfb2 vdd vss ota2
@@ -42,8 +42,6 @@ XWb2 isnk2 vss cparasitic c=20f
 XWb3 isrc1 vss cparasitic c=20f
 XWb4 isrc2 vss cparasitic c=20f
 XWb5 isrc3 vss cparasitic c=20f
-XWb6 isrc4 vss cparasitic c=20f
-XWhp hold_powerup vss cparasitic c=20f
 XWh hold vss cparasitic c=20f
 XWhi holdi vss cparasitic c=20f
 XWhib holdib vss cparasitic c=20f

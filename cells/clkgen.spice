@@ -1,4 +1,4 @@
-.subckt clkgen clk p1 p1b p2 p2b d1 d1b d2 d2b hold_powerup ibias hold holdi vdd vss
+.subckt clkgen clk p1 p1b p2 p2b d1 d1b d2 d2b vdd vss
 * input buffer: p/n 3:1 puts the trip point at mid-rail
 XMN0 ckb clk vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMP0 ckb clk vdd vdd sg13_hv_pmos w=3u l=0.4u ng=1
@@ -20,68 +20,7 @@ XGP2 ckb b3 p2b p2 vdd vss clkgen_nand
 * Overlap is the middle stage and centres in the dead time of the three.
 XGD1 a1 b2 d1b d1 vdd vss clkgen_nor
 XGD2 b1 a2 d2b d2 vdd vss clkgen_nor
-
-* clock-loss detector
-* The power-up hold pulls both timers low, as if tripped, so the detector arms only once the first
-* edges have reset both. A clock held static from power-up leaves it disarmed.
-* bias diode: a quarter unit from iref, in fingers as narrow as the timers' sinks so the ratio holds
-* over the corners
-XNB ibias ibias vss vss sg13_hv_nmos w=8u l=16u ng=16
-XTL low_ramp low_stuck ckb hold_powerup ibias vdd vss clkgen_timer
-XTH high_ramp high_stuck ck hold_powerup ibias vdd vss clkgen_timer
-
-* arm latch: set once neither timer is tripped, cleared by the power-up hold
-XAP1 xa low_stuck vdd vdd sg13_hv_pmos w=1u l=0.5u
-XAP2 armed high_stuck xa vdd sg13_hv_pmos w=1u l=0.5u
-XAN armed hold_powerup vss vss sg13_hv_nmos w=1u l=0.5u
-* The power-up hold also pulls low each stack node that it leaves between two open devices. Left
-* floating, xa charged up and, shared onto armed at release, armed the detector with the clock
-* held, and such nodes stopped about half the power-ups in ngspice with the kit model's NaN.
-XAC xa hold_powerup vss vss sg13_hv_nmos w=0.5u l=0.5u
-XAIp armedb armed vdd vdd sg13_hv_pmos w=1u l=0.5u
-XAIn armedb armed vss vss sg13_hv_nmos w=0.5u l=0.5u
-* keeper: long channels, overridden by the set and clear devices
-XAKp armed armedb vdd vdd sg13_hv_pmos w=0.5u l=10u
-XAKn armed armedb vss vss sg13_hv_nmos w=0.5u l=10u
-
-* holdb low during the power-up hold, or while armed with a timer tripped
-XQN1 holdb hold_powerup vss vss sg13_hv_nmos w=1u l=0.5u
-XQN2 holdb armed xn vss sg13_hv_nmos w=1u l=0.5u
-XQN3 xn low_stuck vss vss sg13_hv_nmos w=1u l=0.5u
-XQN4 xn high_stuck vss vss sg13_hv_nmos w=1u l=0.5u
-XQP1 xp1 hold_powerup vdd vdd sg13_hv_pmos w=2u l=0.5u
-XQP2 holdb armed xp1 vdd sg13_hv_pmos w=2u l=0.5u
-XQP3 xp2 low_stuck xp1 vdd sg13_hv_pmos w=2u l=0.5u
-XQP4 holdb high_stuck xp2 vdd sg13_hv_pmos w=2u l=0.5u
-XQC1 xp1 hold_powerup vss vss sg13_hv_nmos w=0.5u l=0.5u
-XQC2 xp2 hold_powerup vss vss sg13_hv_nmos w=0.5u l=0.5u
-
-* outputs
-XH3p hold holdb vdd vdd sg13_hv_pmos w=2u l=0.5u
-XH3n hold holdb vss vss sg13_hv_nmos w=1u l=0.5u
-* holdi: falls about 1 us after hold, so the virtual nodes float before the clamps and the input short open
-XH4p holdi holdb vdd vdd sg13_hv_pmos w=2u l=0.5u
-XH4n holdi holdb hs vss sg13_hv_nmos w=1u l=0.5u
-* a copy of the bias, about 0.6 uA into 0.6 pF
-XH4s hs ibias vss vss sg13_hv_nmos w=8u l=16u ng=16
-XCI holdi vss cap_cmim w=20u l=20u
 .ends clkgen
-
-* clock-loss timer: a sink into a cap, reset to vdd while clock is low, stuck high once tripped
-.subckt clkgen_timer ramp stuck clock clear ibias vdd vss
-XR1 reset clear vdd vdd sg13_hv_pmos w=1u l=0.5u
-XR2 ramp clock reset vdd sg13_hv_pmos w=1u l=0.5u
-XC ramp clear vss vss sg13_hv_nmos w=1u l=0.5u
-XRC reset clear vss vss sg13_hv_nmos w=0.5u l=0.5u
-* a sixty-fourth of the bias, about 10 nA
-XS ramp ibias vss vss sg13_hv_nmos w=0.5u l=64u
-* about 200 us from vdd to the threshold at tt
-XCT ramp vss cap_cmim w=22u l=22u
-* threshold inverter: strong nmos, weak pmos, trips near vtn
-* vtn falls with temperature as the bias current rises, so the timeout moves less over the corners
-XIp stuck ramp vdd vdd sg13_hv_pmos w=0.5u l=10u
-XIn stuck ramp vss vss sg13_hv_nmos w=4u l=0.5u
-.ends clkgen_timer
 
 * delay line: three slow inverters
 .subckt clkgen_line in t1 t2 t3 vdd vss

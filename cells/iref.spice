@@ -1,4 +1,4 @@
-.subckt iref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 isrc4 hold reg_o reg_i vdd vss
+.subckt iref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi reg_o reg_i vdd vss
 * ptat core, 0.5 uA: dV = n UT ln 8 across R1
 * unit pmos of the pair: 20 fingers, IC about 0.05, area for matching
 XP1 pgp pgp vdd vdd sg13_hv_pmos w=200u l=2u ng=20
@@ -130,8 +130,6 @@ XPM4 imon pg vdd vdd sg13_hv_pmos w=4u l=4u
 XPS1 isrc1 pg vdd vdd sg13_hv_pmos w=4u l=4u
 XPS2 isrc2 pg vdd vdd sg13_hv_pmos w=4u l=4u
 XPS3 isrc3 pg vdd vdd sg13_hv_pmos w=4u l=4u
-* clkgen's bias, a quarter unit
-XPS4 isrc4 pg vdd vdd sg13_hv_pmos w=1u l=4u
 XPN ng pg vdd vdd sg13_hv_pmos w=4u l=4u
 * nmos mirror, unit 2.5 uA: diode and sinks
 XND ng ng vss vss sg13_hv_nmos w=2u l=4u
@@ -173,4 +171,10 @@ XH2p h2 h1 vdd vdd sg13_hv_pmos w=2u l=0.5u
 XH2n h2 h1 vss vss sg13_hv_nmos w=1u l=0.5u
 XH3p hold h2 vdd vdd sg13_hv_pmos w=2u l=0.5u
 XH3n hold h2 vss vss sg13_hv_nmos w=1u l=0.5u
+* holdi: falls about 1 us after hold, so the virtual nodes float before the clamps and the input short open
+XH4p holdi h2 vdd vdd sg13_hv_pmos w=2u l=0.5u
+XH4n holdi h2 hs vss sg13_hv_nmos w=1u l=0.5u
+* a quarter unit, about 0.6 uA into 0.6 pF
+XH4s hs ng vss vss sg13_hv_nmos w=0.5u l=4u
+XCI holdi vss cap_cmim w=20u l=20u
 .ends iref

@@ -12,7 +12,7 @@ vt3 trim3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 vt2 trim2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vt1 trim1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vt0 trim0 0 {vdd * (code - 2 * floor(code / 2))}
-Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 isrc4 hold reg reg vdd vss iref
+Xiref trim4 trim3 trim2 trim1 trim0 imon isnk1 isnk2 isrc1 isrc2 isrc3 hold holdi reg reg vdd vss iref
 
 * the tester holds IMON at 1 V
 vmon imon 0 1
@@ -23,7 +23,6 @@ xl2 isnk2 isnk2 vdd vdd sg13_hv_pmos w=2u l=4u
 xl3 isrc1 isrc1 vss vss sg13_hv_nmos w=2u l=4u
 xl4 isrc2 isrc2 vss vss sg13_hv_nmos w=2u l=4u
 xl5 isrc3 isrc3 vss vss sg13_hv_nmos w=2u l=4u
-xl6 isrc4 isrc4 vss vss sg13_hv_nmos w=2u l=4u
 
 .control
 save i(vmon) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
