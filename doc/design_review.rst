@@ -3,14 +3,17 @@ Design review
 
 The review table of ccia. R1-R16 were found by reading the plan before any circuit existed, S1-S4
 by a second reading of the plan and the specification, R17-R22 and R28-R29 in the first transistor
-cut, R23-R27 by reading the layout and model plan, L1 in the first extraction of the drawn core, and
-R30-R35 in a clean-clone run, reruns and crossings of the drawn core. Each row gives the failing
+cut, R23-R27 by reading the layout and model plan, L1 in the first extraction of the drawn core,
+R30-R35 in a clean-clone run, reruns and crossings of the drawn core, R36-R53 and R59 in a review of
+the first release, and R54-R58 in a reading of the plan's ripple-reduction loop, programmable gain,
+clock loss and output common mode. Each row gives the failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its state
 today.
 
 "CI run" is the clean-clone run of ``.ci/run`` at commit c3adae7 (2026-12-25), on the extracted
 core with the other blocks as schematics, "run of 497ee8f" the whole sign-off run of that commit,
-and "final CI run" the clean-clone run of 4976b12 named in the README. "Study" is a run made once
+"final CI run" the clean-clone run of 4976b12, and "CI run of 44462bc" the clean-clone run of that
+commit named in the README, which the rows from R36 on read. "Study" is a run made once
 outside CI with ``signoff sim`` on the schematic (2026-12-25); its deck or cell copy was a scratch
 copy and is not kept, so the row says what was changed and what it read. The rows up to L1 keep the
 figures of the run they name.
@@ -317,7 +320,7 @@ figures of the run they name.
        under 'tool:'. ic and noise now power up once an operating point, and the stab runs of
        bw_drift and pm_ref_code* once for each loop their row reads. The stab run at a corner still
        powers up once for each of its four loops, because ngspice solves the operating point again
-       before each ac; signoff/pending lists it under 'tool:'.
+       before each ac; that is a choice of bench, recorded in doc/ci-time.md (R50).
    * - R31
      - The spec check's runs add up to 19,048 run-seconds, and the CI took 44-60 min.
      - moderate
@@ -364,6 +367,213 @@ figures of the run they name.
      - ``make sim`` in a fresh clone with an empty HOME.
      - Fixed: as the first command of a fresh clone of 0abb8b8 with an empty HOME, ``make sim``
        drew core and printed function_tt 39.957 dB, exit 0 in 4 min 44 s.
+   * - R36
+     - At ss_cold the output common mode fell from 1.444 V at zero input to 1.160 V at +-1 V
+       differential, because CMFB2's gate-sensing pairs steer fully at about +-0.35 V; the low
+       output neared its driver's triode edge. No row read the common mode.
+     - serious
+     - CMFB2 senses the outputs' average through two strings of 24 rhigh segments (about 21 MOhm a
+       side at tt) with 1 pF feed-forward capacitors, into one 20u/2u pair against vmid
+       (doc/failures.md, "The output common mode fell with the signal").
+     - Rows out_cm and fold_glitch_fs on the dc bench's full-scale points, every corner; the dc
+       bench prints out_margin_mv; pm_cmfb2 (CI run of 44462bc).
+     - Fixed in the circuit, not yet met in CI: out_cm reads 23.07 mV at tt
+       and 28.18 mV at ff_hot (CI run of 44462bc), 17.14 mV at ss_cold (``signoff sim`` of the dc
+       bench on the nominal die, 2026-12-26), against 340 mV at ss_cold before; the low driver's
+       margin 450-537 mV, fold_pp_fs 84-95 mV, pm_cmfb2 110.0-111.5 deg. In the CI run the dc
+       run at ss_cold stopped in ngspice (doc/failures.md, "The mended tree's power-ups stopped
+       in CI"), so out_cm and fold_glitch_fs have no figure there, and no clean-clone run of the
+       tree without the clock-loss detector has been made.
+   * - R37
+     - With CLK static the output moves to ota1's offset times the noise gain and then drifts;
+       the datasheet called it a continuous-time amplifier.
+     - serious
+     - A clock-loss detector in clkgen: two timers, one a clock level, reset by every edge; an arm
+       latch set by the first edges after the power-up hold; about 200 us without an edge raises
+       hold and holdi, which the returning clock releases in the power-up order. The datasheet's
+       operation section says what the output does.
+     - Rows clock_stop and clock_stop_return (clock_stop bench, 5 ms stop, four mismatch dies at
+       tt, CI run of 44462bc), taken out with the detector.
+     - Open: on 44462bc the detector tripped 185-208 us after the last edge on dies 1-3,
+       released hold at the first returning edge and holdi 2.0-2.3 us later, and the output's mean
+       came back within 0.012-0.021 mV; but the output's step before it trips, the noise gain times
+       ota1's offset, read 248.0, 76.8 and 128.7 mV (CI run of 44462bc), and timeouts of 28 us and
+       15 us read 196.8 and 135.5 mV on the worst die (doc/failures.md). The same run stopped the
+       power-up of 15 of 36 dc dies and kept hold high after two power-ups at ss_cold, which the tree
+       just before the detector did not show on eight tt dies, so the detector was taken out again
+       and stands in signoff/pending (clock_loss) with its rows. The datasheet's operation section
+       now says what a stopped clock does.
+   * - R38
+     - The release rows read the loop's settling of the 10 mV step, so release_signal passed or
+       failed by where the timer's trip fell in the chop period; no row bounded the charge that
+       stays.
+     - moderate
+     - Row release_charge: the settled level B of a fit A r^k + B to 12 chop-period means
+       (python/ccia/measure.py, with known-answer tests). The input short's PMOS halves are three
+       times wider, so the bridge signal left across the short no longer stays on Cin at VDD -
+       0.3 V. Opening the short slowly was built and taken out, because it delayed the signal
+       beyond the start-up time at the ends of the common-mode range (doc/failures.md).
+     - Rows release_charge (start-up bench, every corner), release_signal and release_signal_cm
+       (CI run of 44462bc); release_charge_cm and the release rows of make crossings.
+     - Partly fixed: release_charge reads 0.030, 0.049 and 0.055 mV at tt, ss_cold and ff_hot and
+       release_signal 0.74-0.83 mV (CI run of 44462bc); release_charge_cm read 0.0035-0.030 mV at
+       either end of the common-mode range at tt, ss_cold and ff_hot (``signoff sim
+       crossings/ccia.toml release``, 2026-12-26). The first period at every crossing is not
+       shown below 1 mV: the slow opening was taken out, and ``make crossings`` on the final tree
+       did not complete (signoff/pending).
+   * - R39
+     - CLK's duty is specified at 50 +- 0.1 %, which a customer cannot hold at a pin.
+     - moderate
+     - The ripple-reduction loop of architecture.md, "Ripple-reduction loop".
+     - Row offset_duty_1pct at 49 % and 51 %.
+     - Not built yet: the loop is the next step (signoff/pending, rrl).
+   * - R40
+     - The model reads 39.9995 dB at tt against the transistors' 39.956 dB: the bridge's loading
+       by the chopped Cin and the feedback chopper's charge sharing with the load are missing.
+     - moderate
+     - Both terms as equations in python/ccia/model.py.
+     - A row holding the model's gain to a transistor gain from the same bench within 0.01 dB.
+     - Not built yet (signoff/pending, model_gain_error).
+   * - R41
+     - model_ripple tests ota2 alone and its transistor figure carries the native ripple.
+     - moderate
+     - The quiet phasor subtracted; the native ripple of mismatch dies predicted from their own
+       ota1 offset.
+     - model_ripple after the subtraction; a row on the native ripple.
+     - Not built yet (signoff/pending, model_native_ripple).
+   * - R42
+     - make model-long compares the model's offset spread at a duty of 50 +- 0.1 % with
+       independent draws, while the offset row runs at 50 % on whole dies.
+     - moderate
+     - Compare at the transistors' own conditions, resample whole dies, name the unchopped term.
+     - make model-long's table against the offset and duty rows.
+     - Not built yet (signoff/pending, model_offset_spread).
+   * - R43
+     - The model's chopper charges come from schematic switches and are labelled extracted; c_load
+       leaves out the output's own capacitance.
+     - moderate
+     - Charges read on the extracted core's labelled nets, or labelled schematic.
+     - The model bench's table.
+     - Not built yet (signoff/pending, model_views).
+   * - R44
+     - The trim procedure cannot tell a wrongly applied code: TRIM3 stuck at 0 on the tester gives
+       code 24 and IMON 18.5 % high with exit 0; a negative reading exits 2 where the README says
+       1; --target is unchecked.
+     - serious
+     - A verify read at the chosen code with a +-3 % acceptance band and its own exit code; x16
+       bounds from the design's spread; stuck-bit cases in tests/cases.
+     - tests/test_trim.py.
+     - Not built yet (signoff/pending, trim_verify).
+   * - R45
+     - The datasheet's min and max cover three corners while its conditions claim the whole range.
+     - moderate
+     - Min and max over every corner run, the corner named, or the conditions narrowed.
+     - The datasheet's table against doc/crossings.md.
+     - Not built yet (signoff/pending, datasheet_corners).
+   * - R46
+     - The datasheet lacks output ripple from the transistors, input impedance, supply current at
+       each corner, PSRR, swing, slew and settling, 0.1-10 Hz noise, drift, input requirements and
+       absolute maximum ratings.
+     - moderate
+     - Each added with its run and view, or listed under "Not measured".
+     - The datasheet; a PSRR bench and row.
+     - Not built yet (signoff/pending, datasheet_figures and psrr).
+   * - R47
+     - ``make sim`` prints one line of about 40 raw measures without units.
+     - minor
+     - A short table of the headline figures with units and view.
+     - ``make sim``.
+     - Not built yet (signoff/pending, main_job_table).
+   * - R48
+     - offset_duty_lo and offset_duty_hi reported the raw extremes of six dies while every other
+       offset row reports mean +- 3 sigma.
+     - moderate
+     - Both rows carry statistic = "3sigma".
+     - Rows offset_duty_lo and offset_duty_hi (CI run of 44462bc).
+     - Fixed: offset_duty_lo reads -13.97 to 8.15 uV and offset_duty_hi -7.17 to
+       8.43 uV as mean -+ 3 sigma over six dies (CI run of 44462bc).
+   * - R49
+     - Only core is drawn, while README and datasheet say "hard macro".
+     - moderate
+     - The documents say what is drawn; the remaining blocks are drawn in a later step.
+     - README and datasheet.
+     - Not built yet: the datasheet's layout section says that core alone is drawn; the other
+       blocks' layouts stand in signoff/pending (layout_blocks).
+   * - R50
+     - signoff/pending listed repeated_power_ups under 'tool:', although four power-ups in one stab
+       run are the project's choice of bench.
+     - minor
+     - Its text moved to doc/ci-time.md.
+     - signoff/pending and doc/ci-time.md.
+     - Fixed: signoff/pending no longer lists it.
+   * - R51
+     - At the last accepted point of the crossings' stopped start-up runs clkgen nodes lay
+       0.15-0.27 V below VSS, so the 'tool:' reasons were not established.
+     - moderate
+     - The delay line's stages are loaded by their own capacitor with 2-3 um channels, so a long
+       channel turning off under a fast gate edge no longer dumps its charge on a light tap
+       (doc/failures.md, "The clock generator's delay taps swung beyond both rails"). Each stop is
+       trapped with nantrap.
+     - Study: clkgen alone with its loads at tt, ss_cold and ff_hot (2026-12-26), the taps' extremes
+       against the rails; make crossings (doc/crossings.md).
+     - Partly fixed: the taps stay within 0.11 V of the rails (study); the NAND stack node still
+       reaches -0.15 V, and a timer's output 0.21 V above VDD for a few ns as the clock returns
+       (a reset ramp's edge through the threshold inverter's overlap), both short of a junction's
+       conduction. The crossings' stops of the final tree are not trapped yet: ``make crossings``
+       did not complete.
+   * - R52
+     - test_misses_as_flagged in tests/test_trim.py looped over an empty list and could not fail.
+     - minor
+     - Removed.
+     - tests/test_trim.py.
+     - Fixed.
+   * - R53
+     - The model's output records apply the 100 Hz gain at every frequency.
+     - moderate
+     - The closed-loop transfer applied to the record.
+     - make model-long's spectra.
+     - Not built yet (signoff/pending, model_views).
+   * - R54
+     - The plan's injector of the ripple-reduction loop covered about 1 sigma of ota1's offset.
+     - serious
+     - +-7 mV of Vos1 with Gm3 <= gm1/100 by degeneration (architecture.md).
+     - Row ripple_rrl on every die.
+     - Not built yet (signoff/pending, rrl).
+   * - R55
+     - A gain change in the plan moved the virtual nodes by about 1 V.
+     - serious
+     - Each unselected group split half to ip and half to in (architecture.md).
+     - Row gain_step at both ends of the common-mode range.
+     - Not built yet (signoff/pending, pga).
+   * - R56
+     - The plan's injected square could not test the closed ripple loop, its edges being exact half
+       periods while the d phases lag CLK.
+     - moderate
+     - A DC current step into fa/fb through the kit's rppd.
+     - Rows rrl_step and model_ripple_rrl.
+     - Not built yet (signoff/pending, rrl).
+   * - R57
+     - The ripple loop's convergence would break the dc bench's settling check.
+     - moderate
+     - f_u between 3 and 10 kHz at every corner, and each chopping bench's settling covering the
+       loop's convergence.
+     - The dc and duty benches' drift figures.
+     - Not built yet (signoff/pending, rrl).
+   * - R58
+     - The modes' rows as planned would take CI to 49-52 min.
+     - moderate
+     - The new rows read the dc and duty benches' own dies; what does not fit becomes a recorded
+       make target.
+     - doc/ci-time.md.
+     - Not met: the CI run of 44462bc took longer than 35 min (doc/ci-time.md), on a machine
+       that ran 4976b12's glitch bench in 67 s against 33 s in that commit's own record.
+   * - R59
+     - Each chop edge dips the output about 27 mV and spikes the virtual nodes +-70 mV for about
+       5 ns at +1 V out; linearity has not been simulated.
+     - moderate
+     - The charge-sharing term in the model's gain; a linearity row on the transistors.
+     - The model's gain row; a linearity row over nine DC inputs.
+     - Not built yet (signoff/pending, model_gain_error and linearity).
    * - L1
      - The drawn core read -12.7 uV of offset at tt with no mismatch.
      - serious

@@ -25,7 +25,21 @@ is Cin/Cfb down to DC.
 
 ## Results
 
-Every figure below comes from one run: the clean-clone run of `.ci/run` at commit 4976b12 on
+The netlists have changed since the run that the table below comes from: CMFB2 senses the outputs'
+average through resistor strings, clkgen's delay line is loaded by its own capacitors, and the
+input short's PMOS halves are three times wider. The clean-clone run of `.ci/run` at 44462bc
+(2026-12-26, empty HOME), which also held a clock-loss detector in clkgen, failed after 110 min 28
+s: ngspice stopped the power-up of 15 of the dc bench's 36 mismatch dies and runs of gain, noise,
+release and stab at one corner each, two dies at ss_cold kept hold high after a power-up, the noise
+bench at ss_cold found the clamps closed, and the demodulator fault's patch no longer applied. Eight
+tt dies of the tree just before the detector all powered up on the same machine, so the detector was
+taken out; no clean-clone run of the tree without it has been made (doc/failures.md, "The mended tree's power-ups stopped in CI"). The rows of that run that did
+run: out_cm 23.07 mV at tt and 28.18 mV at ff_hot (at most 100 mV), release_charge 0.030-0.055 mV
+(at most 0.1 mV), offset_duty_lo and offset_duty_hi within -13.97 and 8.43 uV as mean -+ 3 sigma,
+pm_cmfb2 110.0-111.5 deg, supply 104.56 uA, and all 36 dies of iref_trim_mismatch within -1.39 and
+1.09 % (at most 5 %). Nothing of ccia is signed off.
+
+Every figure of the table comes from one run: the clean-clone run of `.ci/run` at commit 4976b12 on
 2026-12-26 with an empty HOME (`signoff run`, whole, on signoff/ccia.toml and signoff/core.toml),
 which took 33 min 32 s on 8 cores. The column "view" says what each figure was simulated on. In
 "extracted core" core is the netlist extracted from its drawn layout (capacitance only) and iref,
@@ -100,7 +114,7 @@ project's 1 mV bound, and signoff/pending lists them.
 | VDD, VSS | 3.0-3.6 V, 0 V |
 | INP, INN | bridge input, common mode 0.3 V to VDD - 0.3 V, steps of at most 0.5 V (a 1 V downward step leaves the virtual nodes near 0.12 V for about 0.1 s); shorted to each other while the macro powers up, by a transmission gate that conducts over the whole common-mode range |
 | OUTP, OUTN | differential output, common mode VDD/2, +-1 V full scale, 10 pF each |
-| CLK | chop clock, 100 kHz, 0/VDD, duty 50 +- 0.1 % (held static, it holds the choppers) |
+| CLK | chop clock, 100 kHz, 0/VDD, duty 50 +- 0.1 %; must keep running: a stopped clock steps the output by about 107 times ota1's offset and lets it drift to a rail (no clock-loss detector yet) |
 | TRIM4..TRIM0 | 5-bit trim of the reference, code 16 nominal |
 | IMON | copy of the reference current, sourced into the pin (tester holds 0.5 V to VDD - 1 V); tied to VSS in use |
 
@@ -117,13 +131,13 @@ whole macro at 103.5 uA against a budget of 150 uA and the specification's 300 u
 | cell | job | budget | sizing constraint |
 |---|---|---|---|
 | iref | constant-IC reference: PTAT core, trimmed rppd R2, gm/ID regulator with loop break reg_o/reg_i, mirrors, start-up, power-up timer with its two releases (hold, then holdi about 1 us later) | 34 uA (own branches 16.5, IMON 10, three 2.5 uA sources) | IMON 10.0 uA at code 16 after trim |
-| clkgen | two-phase chop clock from CLK: p phases break before make, d phases make before break | 10 uA at 100 kHz | dead time three slow stages, overlap the middle one |
+| clkgen | two-phase chop clock from CLK: p phases break before make, d phases make before break | 10 uA at 100 kHz | dead time three slow stages, overlap the middle one; each stage loaded by its own capacitor so no tap swings beyond a rail |
 | chopper | four CMOS transmission gates, straight on p1, crossed on p2 | none static | input use wn=14u wp=24u (about 200 Ohm at mid-rail, at most 300 Ohm at ss_cold and ff_hot), feedback use wn=1u wp=2u |
 | coupling | Cin (100 units) and Cfb (1 unit) a side of one 8u x 8u cap_cmim, bias network, power-up switch | none static | Cin/Cfb = 100, unit about 97 fF |
 | ota1 | PMOS-input folded cascode with continuous-time CMFB1 (loop break cmfb1_o/cmfb1_i) and its bias | 50 uA (tail 20, loads 5, CMFB1 7.5, vcmi 2.5) | input pair at IC about 1 |
 | demod | demodulating chopper at ota1's fold and load nodes, both current-source sets chopped | none static | no fold or load node ever left open |
 | core | input and feedback choppers, coupling, ota1, demod, and the power-up clamps that short o1p to o1n and outp to outn until holdi falls: the block that is drawn (layout/core.py) | 50 uA (ota1) | no clock, hold or holdi track within 3 um of a virtual node's trunk |
-| ota2 | class-A output stage a side, Miller compensation with rppd nulling resistor, CMFB2 (loop break cmfb2_o/cmfb2_i) | 40 uA (drivers 10, CMFB2 5, vref1 5, divider 2) | 10 pF load a side plus Cfb and the feedback chopper |
+| ota2 | class-A output stage a side, Miller compensation with rppd nulling resistor, CMFB2 sensing the outputs' average through rhigh strings with feed-forward capacitors (loop break cmfb2_o/cmfb2_i) | 40 uA (drivers 10, CMFB2 5, vref1 5, divider 2) | 10 pF load a side plus Cfb and the feedback chopper |
 | ccia | the top level: iref, clkgen, core and ota2 with the loop-break pairs joined, the power-up short across INP and INN (a transmission gate opened by holdi and its inverse), and estimated wire loads between the blocks | 150 uA (margin 20) | |
 
 ## Layout of core

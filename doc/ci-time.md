@@ -1,5 +1,40 @@
 # CI time
 
+## The run of 44462bc
+
+The clean-clone run of `.ci/run` at commit 44462bc (2026-12-26, empty HOME, 8 cores) took 6628 s,
+110 min 28 s, against the 35 min bound, and failed (doc/failures.md, "The mended tree's power-ups
+stopped in CI"). Its spec check took 5516 s of wall time and its faults check 1034 s. The run-seconds
+below were read from the files' times in build/signoff/ccia/spec as before; a run that ngspice
+stopped counts up to its stop. trim and model write no run folder there and are not counted.
+
+| bench | runs | wall s a run (mean) | longest | run-seconds |
+|---|---|---|---|---|
+| clock_stop | 4 | 585.8 | 636.4 | 2343 |
+| dc | 51 | 424.1 | 707.7 | 21627 |
+| duty | 6 | 335.5 | 465.9 | 2013 |
+| gain | 3 | 1810.3 | 1940.7 | 5431 |
+| glitch | 3 | 85.1 | 85.6 | 255 |
+| ic | 6 | 110.0 | 121.3 | 660 |
+| noise | 3 | 46.0 | 51.0 | 138 |
+| release | 6 | 138.5 | 152.8 | 831 |
+| rnoise | 3 | 0.2 | 0.2 | 1 |
+| stab | 15 | 98.1 | 256.1 | 1472 |
+| startup | 3 | 1376.8 | 1576.9 | 4130 |
+| supply | 1 | 125.6 | 125.6 | 126 |
+| wake | 3 | 9.4 | 9.5 | 28 |
+| all | | | | 39,056 |
+
+Two things add up to this. The machine of this run was slower: 4976b12's glitch bench at tt, run
+alone on it the same day, took 67 s against 33.3 s a run in that commit's own CI run below, and
+the tree of 44462bc took 81 s in the same test, 21 % more (the delay line's capacitors, CMFB2's
+resistor strings, the wider input short and the clock-loss detector). The clock_stop bench added
+four runs of about 10 min; it was taken out with the clock-loss detector after this run. The bound of architecture.md ("CI time of the modes"), at most 35 min,
+is therefore not met here, and this run cannot be set against the record below without a run of
+the old tree on the same machine.
+
+## The run of 4976b12
+
 Measured in the clean-clone run of `.ci/run` named in the README (commit 4976b12, 2026-12-26,
 empty HOME): 8 cores, one ngspice thread a run, core extracted from its layout (capacitance only),
 the other blocks as schematics. "Wall s a run" is the time from a run's deck being written to the

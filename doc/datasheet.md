@@ -63,18 +63,18 @@ open. The output carries the demodulated offset of the first stage as a triangle
 of the signal, and a following converter should average over whole chop periods. ota2's CMFB2
 senses the average of OUTP and OUTN through two strings of the kit's rhigh (about 21 MOhm a side at
 tt) with 1 pF feed-forward capacitors, so the output common mode stays at VDD/2 over the whole
-swing.
+swing: the common mode at +-1 V differential lay 23.07 mV from VDD/2 at tt and 28.18 mV at ff_hot
+in the clean-clone CI run of 44462bc (extracted core, nominal die), whose ota2 is the present one.
 
 If CLK stops, the choppers stay in one phase and the amplifier becomes a continuous-time amplifier
 whose input carries ota1's own offset: within about 30 us the output moves by the noise gain
-(1 + Cin/Cfb, about 107) times that offset, about 0.25 V for a 2.3 mV die, and then drifts as the
-offset charges Cfb through the bias network. A clock-loss detector in clkgen, armed by the first
-CLK edges after power-up, raises hold and holdi about 200 us after the last edge (185-208 us on the
-mismatch dies at tt), which clamps the virtual nodes, the outputs and the input short as at
-power-up. The first edges of the returning clock release hold, and holdi about 2 us later, and the
-output's chop-period mean is back within 0.03 mV of its value before the stop 500 us later. A clock
-held static from power-up never arms the detector. The step before the detector trips is not
-bounded yet (rows clock_stop and clock_stop_return below).
+(1 + Cin/Cfb, about 107) times that offset, and then it drifts at about Vos1/(R_b Cfb), 25 V/s for
+a 0.6 mV die, until it reaches a rail; recovery from a rail leaves charge on the virtual nodes that
+drains over milliseconds. The step read 248.0, 76.8 and 128.7 mV on three mismatch dies at tt in
+the clock_stop bench of the clean-clone CI run of 44462bc (extracted core, the other blocks as
+schematics). That tree held a clock-loss detector that clamped the amplifier about 200 us after the
+last edge; it made the power-up fail in the simulator and was taken out, so the macro has no
+clock-loss protection (signoff/pending, clock_loss). A system must keep CLK running.
 
 The duty of CLK enters the offset, because ota1's own offset is demodulated to Vos (2D - 1). This
 is why the duty is specified to 50 +- 0.1 %.
@@ -86,7 +86,10 @@ VDD 3.0 V to 3.6 V, -55 C to 125 C, 1 kOhm source resistance each side, 10 pF on
 27 C), ss_cold (ss, 3.0 V, -55 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs).
 Mismatch rows draw 12 dies at each corner.
 
-Every figure comes from the CI run of 4976b12, the clean-clone run of `.ci/run` at commit 4976b12
+The table describes the netlists of 4976b12, before CMFB2's resistive averaging, the delay line's
+capacitors and the wider input short; no clean-clone CI run of the present netlists has passed yet
+(doc/failures.md). Every figure
+comes from the CI run of 4976b12, the clean-clone run of `.ci/run` at commit 4976b12
 on 2026-12-26 with an empty HOME and a whole `signoff run` of signoff/ccia.toml. The rows of IMON
 after trim simulate the reference alone as a schematic. Every other row simulates the whole
 amplifier, in which core is the netlist extracted from its layout (capacitance only) and iref,

@@ -349,7 +349,7 @@ with 90 ns steps or with the 100 us rise, both reading 22.48 nV/rtHz.
 Fix: the 100 us rise and 400 us stay.
 
 ## A stopped clock steps the output before any detector can act
-Cause: with CLK static the choppers stay in one phase, and ota1's own offset reaches the output
+Cause (on 44462bc, which held the clock-loss detector): with CLK static the choppers stay in one phase, and ota1's own offset reaches the output
 through the noise gain 1 + Cin/Cfb (about 107) within the loop's settling, with a time constant of
 about 15 us, before it drifts on through the bias network. The clock-loss detector's clamps stop
 the drift but not this step. On four mismatch dies at tt (`signoff sim signoff/ccia.toml clock_stop
@@ -365,7 +365,35 @@ read:
 A timeout short enough to catch the step (below 5 us) would trip on every low half of a 100 kHz
 clock. Die 1's 248 mV is the noise gain times about 2.3 mV of ota1 offset, so 100 mV holds only on
 dies below about 0.9 mV.
-Fix: none in clkgen. The 200 us timeout stays: the shorter ones miss the row too, and would trip on
-a clock slowed to 17-33 kHz. Row clock_stop stays in signoff/pending: the ripple-reduction loop,
-which nulls ota1's offset at the fold nodes and keeps its correction while the clock is static, is
-the fix.
+Fix: none in clkgen. The shorter timeouts miss the row too, and would trip on a clock slowed to
+17-33 kHz. The ripple-reduction loop, which nulls ota1's offset at the fold nodes and keeps its
+correction while the clock is static, is the fix; the detector itself was then taken out again
+(next entry), so clock loss stands in signoff/pending.
+
+## The mended tree's power-ups stopped in CI
+Cause: not found yet. The clean-clone run of `.ci/run` on 44462bc (2026-12-26, empty HOME) stopped
+runs that had all completed on 4976b12:
+
+| run | what stopped |
+|---|---|
+| dc, mismatch dies 1, 3, 6, 8, 9, 11 at tt, 1, 3, 4, 12 at ss_cold, 1, 3, 4 at ff_hot | the transient operating point, at its first point ('timestep too small', iref's pgp, cs or vrh named) |
+| dc, ss_cold dies 7 and 8 | hold still at 3.006 V as the second point's transient began, after its power-up |
+| dc, ss_cold nominal | 'timestep too small' at 310 us, iref's pgp named |
+| gain, ss_cold | 'timestep too small' at 2.17 ms |
+| noise, ss_cold | the power-up clamps closed at the operating point (no gain at 100 kHz) |
+| release, tt, bridge at VDD - 0.3 V | 'timestep too small' at 184 us |
+| stab, tt, power-up of bw_drift at -55 C | the transient operating point |
+
+So offset, cmrr, function, release_vg, out_cm, fold_glitch_fs, gain, noise, release_signal_cm and
+bw_drift have no figure at one corner or more. The same twelve tt dies of 4976b12's dc bench all
+completed their power-up on this machine the same day (`signoff sim signoff/ccia.toml dc --corner
+tt --samples 12 --at full=0 --at cmpoints=0` on a copy of that commit), so the cause lies in what
+changed in the tree: the delay line's capacitors, CMFB2's resistor strings, the wider input short and the
+clock-loss detector are the candidates, and the two held-high cases at ss_cold point at the path
+from iref's power-up hold through the detector's logic to hold. Mismatch draws follow the netlist's
+instance order, so every change draws other dies. On the same machine the dc bench's first eight tt
+dies of b9d8c1e, the tree just before the clock-loss detector with HEAD's power-up, all completed
+their power-up (`signoff sim signoff/ccia.toml dc --corner tt --samples 8`), against four of eight
+stopped on 44462bc, so the detector is the cause as far as this test reaches.
+Fix: the detector is taken out again (a revert of its commit, with the clock_stop bench and rows),
+and clock loss stands in signoff/pending. No clean-clone CI run of the tree without it was made.
