@@ -397,3 +397,9 @@ their power-up (`signoff sim signoff/ccia.toml dc --corner tt --samples 8`), aga
 stopped on 44462bc, so the detector is the cause as far as this test reaches.
 Fix: the detector is taken out again (a revert of its commit, with the clock_stop bench and rows),
 and clock loss stands in signoff/pending. No clean-clone CI run of the tree without it was made.
+After the detector was taken out (7e72368, 2026-12-26, `signoff sim` on the same machine): the
+noise bench at ss_cold opened its clamps again (20.87 dB of gain at 100 kHz, 19.93 nV/rtHz), the
+glitch bench read 68.09 and 55.14 mV at tt and ss_cold, and dc tt dies 1-4 powered up with the full
+deck, of which dies 1 and 3 had stopped on 44462bc. Of four ss_cold dies run with `--at full=0 --at
+cmpoints=0`, die 3 still stopped in the transient operating point at its first point (iref's pgp
+named), so the power-up is not shown robust without the detector either.
