@@ -403,3 +403,10 @@ glitch bench read 68.09 and 55.14 mV at tt and ss_cold, and dc tt dies 1-4 power
 deck, of which dies 1 and 3 had stopped on 44462bc. Of four ss_cold dies run with `--at full=0 --at
 cmpoints=0`, die 3 still stopped in the transient operating point at its first point (iref's pgp
 named), so the power-up is not shown robust without the detector either.
+On 7e72368 the full dc deck at ss_cold stopped die 3 in the transient operating point of its
+second point with 100 ns power-up steps and of its third with 90 ns (`signoff sim
+signoff/ccia.toml dc --corner ss_cold --samples 4 --at pustep=90n`), at the first point of the
+ramp, where every node is near 0 V; nantrap names a square root of a negative number in the kit's
+psp103.osdi at core's X382, a finger of ota1's PMOS load (la, gate cmfb1_i), which carries no
+current there. Nothing of the circuit explains it. Its mid-rail offset read -0.956 uV with 90 ns
+steps; dies 1, 2 and 4 completed.
