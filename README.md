@@ -25,6 +25,10 @@ is Cin/Cfb down to DC.
 
 ## Results
 
+Sign-off is `signoff`, the sign-off command installed on the machine (`signoff run
+signoff/ccia.toml`): only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
+that failed stands in signoff/pending, and SIGNOFF FAIL that something else failed.
+
 The netlists have changed since the run that the table below comes from: CMFB2 senses the outputs'
 average through resistor strings, clkgen's delay line is loaded by its own capacitors, and the
 input short's PMOS halves are three times wider. The clean-clone run of `.ci/run` at 44462bc
