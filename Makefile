@@ -39,6 +39,7 @@ gain-full: cells layout
 	signoff sim $(CONFIG) gain --corner tt --samples 0 --at tstop=10.15m --out build/gain-full
 
 # each block's shortest bench at the corners where two effects cross, outside CI (doc/crossings.md)
+# release_charge_cm is a row of crossings/ccia.toml alone, so its release runs go to the lock's corners too
 JOBS ?= 8
 CROSSINGS := ss_cold_36,ff_hot_30,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs,ff_hot_wcs,ss_hot_wcs
 crossings: cells layout

@@ -13,7 +13,8 @@ today.
 "CI run" is the clean-clone run of ``.ci/run`` at commit c3adae7 (2026-12-25), on the extracted
 core with the other blocks as schematics, "run of 497ee8f" the whole sign-off run of that commit,
 "final CI run" the clean-clone run of 4976b12, and "CI run of 44462bc" the clean-clone run of that
-commit named in the README, which the rows from R36 on read. "Study" is a run made once
+commit, and "CI run of 6b2621c" the clean-clone run of that commit named in the README (the present
+netlists and benches), which the rows from R36 on read. "Study" is a run made once
 outside CI with ``signoff sim`` on the schematic (2026-12-25); its deck or cell copy was a scratch
 copy and is not kept, so the row says what was changed and what it read. The rows up to L1 keep the
 figures of the run they name.
@@ -377,13 +378,10 @@ figures of the run they name.
        (doc/failures.md, "The output common mode fell with the signal").
      - Rows out_cm and fold_glitch_fs on the dc bench's full-scale points, every corner; the dc
        bench prints out_margin_mv; pm_cmfb2 (CI run of 44462bc).
-     - Fixed in the circuit, not yet met in CI: out_cm reads 23.07 mV at tt
-       and 28.18 mV at ff_hot (CI run of 44462bc), 17.14 mV at ss_cold (``signoff sim`` of the dc
-       bench on the nominal die, 2026-12-26), against 340 mV at ss_cold before; the low driver's
-       margin 450-537 mV, fold_pp_fs 84-95 mV, pm_cmfb2 110.0-111.5 deg. In the CI run the dc
-       run at ss_cold stopped in ngspice (doc/failures.md, "The mended tree's power-ups stopped
-       in CI"), so out_cm and fold_glitch_fs have no figure there, and no clean-clone run of the
-       tree without the clock-loss detector has been made.
+     - Fixed: out_cm reads 17.14-28.18 mV at tt, ss_cold and ff_hot (CI run of 6b2621c), against
+       340 mV at ss_cold before; fold_glitch_fs 71.9-95.3 mV and pm_cmfb2 110.0-111.5 deg in the
+       same run; the low driver's margin read 450-537 mV (CI run of 44462bc and ``signoff sim`` of
+       the dc bench at ss_cold, 2026-12-26).
    * - R37
      - With CLK static the output moves to ota1's offset times the noise gain and then drifts;
        the datasheet called it a continuous-time amplifier.
@@ -414,9 +412,9 @@ figures of the run they name.
        0.3 V. Opening the short slowly was built and taken out, because it delayed the signal
        beyond the start-up time at the ends of the common-mode range (doc/failures.md).
      - Rows release_charge (start-up bench, every corner), release_signal and release_signal_cm
-       (CI run of 44462bc); release_charge_cm and the release rows of make crossings.
-     - Partly fixed: release_charge reads 0.030, 0.049 and 0.055 mV at tt, ss_cold and ff_hot and
-       release_signal 0.74-0.83 mV (CI run of 44462bc); release_charge_cm read 0.0035-0.030 mV at
+       (CI run of 6b2621c); release_charge_cm and the release rows of make crossings.
+     - Partly fixed: release_charge reads 0.030 to 0.055 mV at tt, ss_cold and ff_hot,
+       release_signal 0.75-0.84 mV and release_signal_cm 0.51-0.95 mV (CI run of 6b2621c); release_charge_cm read 0.0035-0.030 mV at
        either end of the common-mode range at tt, ss_cold and ff_hot (``signoff sim
        crossings/ccia.toml release``, 2026-12-26). The first period at every crossing is not
        shown below 1 mV: the slow opening was taken out, and ``make crossings`` on the final tree
@@ -489,9 +487,9 @@ figures of the run they name.
        offset row reports mean +- 3 sigma.
      - moderate
      - Both rows carry statistic = "3sigma".
-     - Rows offset_duty_lo and offset_duty_hi (CI run of 44462bc).
-     - Fixed: offset_duty_lo reads -13.97 to 8.15 uV and offset_duty_hi -7.17 to
-       8.43 uV as mean -+ 3 sigma over six dies (CI run of 44462bc).
+     - Rows offset_duty_lo and offset_duty_hi (CI run of 6b2621c).
+     - Fixed: offset_duty_lo reads -8.87 to 6.79 uV and offset_duty_hi -4.32 to 4.37 uV as mean
+       -+ 3 sigma over six dies (CI run of 6b2621c).
    * - R49
      - Only core is drawn, while README and datasheet say "hard macro".
      - moderate
@@ -565,8 +563,9 @@ figures of the run they name.
      - The new rows read the dc and duty benches' own dies; what does not fit becomes a recorded
        make target.
      - doc/ci-time.md.
-     - Not met: the CI run of 44462bc took longer than 35 min (doc/ci-time.md), on a machine
-       that ran 4976b12's glitch bench in 67 s against 33 s in that commit's own record.
+     - Not met: the CI run of 6b2621c took 107 min and that of 44462bc 110 min against 35 min
+       (doc/ci-time.md), on a machine that ran 4976b12's glitch bench in 67 s against 33 s in that
+       commit's own record; signoff/pending lists it (ci_time).
    * - R59
      - Each chop edge dips the output about 27 mV and spikes the virtual nodes +-70 mV for about
        5 ns at +1 V out; linearity has not been simulated.

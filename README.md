@@ -29,80 +29,79 @@ Sign-off is `signoff`, the sign-off command installed on the machine (`signoff r
 signoff/ccia.toml`): only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all
 that failed stands in signoff/pending, and SIGNOFF FAIL that something else failed.
 
-The netlists have changed since the run that the table below comes from: CMFB2 senses the outputs'
-average through resistor strings, clkgen's delay line is loaded by its own capacitors, and the
-input short's PMOS halves are three times wider. The clean-clone run of `.ci/run` at 44462bc
-(2026-12-26, empty HOME), which also held a clock-loss detector in clkgen, failed after 110 min 28
-s: ngspice stopped the power-up of 15 of the dc bench's 36 mismatch dies and runs of gain, noise,
-release and stab at one corner each, two dies at ss_cold kept hold high after a power-up, the noise
-bench at ss_cold found the clamps closed, and the demodulator fault's patch no longer applied. Eight
-tt dies of the tree just before the detector all powered up on the same machine, so the detector was
-taken out; no clean-clone run of the tree without it has been made (doc/failures.md, "The mended tree's power-ups stopped in CI"). The rows of that run that did
-run: out_cm 23.07 mV at tt and 28.18 mV at ff_hot (at most 100 mV), release_charge 0.030-0.055 mV
-(at most 0.1 mV), offset_duty_lo and offset_duty_hi within -13.97 and 8.43 uV as mean -+ 3 sigma,
-pm_cmfb2 110.0-111.5 deg, supply 104.56 uA, and all 36 dies of iref_trim_mismatch within -1.39 and
-1.09 % (at most 5 %). Nothing of ccia is signed off.
-
-Every figure of the table comes from one run: the clean-clone run of `.ci/run` at commit 4976b12 on
+Every figure of the table comes from one run: the clean-clone run of `.ci/run` at commit 6b2621c on
 2026-12-26 with an empty HOME (`signoff run`, whole, on signoff/ccia.toml and signoff/core.toml),
-which took 33 min 32 s on 8 cores. The column "view" says what each figure was simulated on. In
-"extracted core" core is the netlist extracted from its drawn layout (capacitance only) and iref,
-clkgen and ota2 are schematics, which is what signoff's words "on the schematic" refer to in its
-own table; "schematic (iref)" is the reference alone; "model" is python/ccia/model.py on parameters
-that the model bench simulated at the same corner (extracted core and schematics), and
-model_ripple holds it against a transistor transient with the extracted core. "Worst" is the worst
-figure over the corners tt, ss_cold and ff_hot, the listed conditions and the mismatch dies of the
-row; a 3 sigma entry is the absolute mean plus three standard deviations over the dies.
+which took 107 min on 8 cores. Its netlists and benches are those of the present tree. The column
+"view" says what each figure was simulated on. In "extracted core" core is the netlist extracted
+from its drawn layout (capacitance only) and iref, clkgen and ota2 are schematics, which is what
+signoff's words "on the schematic" refer to in its own table; "schematic (iref)" is the reference
+alone; "model" is python/ccia/model.py on parameters that the model bench simulated at the same
+corner (extracted core and schematics), and model_ripple holds it against a transistor transient
+with the extracted core. "Worst" is the worst figure over the corners tt, ss_cold and ff_hot, the
+listed conditions and the mismatch dies of the row; a 3 sigma entry is the absolute mean plus three
+standard deviations over the dies.
 
-ccia's last line was SIGNOFF OPEN: the one row that failed stands in signoff/pending, and the
-faults check caught all five planted faults (function_tt 33.93 dB and model_gain 33.97 dB with Cfb
-doubled, fold_glitch 650 mV with break-before-make demodulator phases, wake_iref 0 uA with the
-start-up injectors off, rule_lub 70 um with the ties beside the NMOS sinks and cascodes left out).
-core's last line was SIGNOFF PASS: zero DRC errors, an LVS match, extraction and its noise row.
-Nothing of ccia is signed off. The open row is iref_trim_mismatch, which lacks one of its 36 dies,
-because ngspice stopped that die (doc/failures.md). The same die with 45 ns in place of 50 ns steps
-reads +0.401 %, from `signoff sim signoff/ccia.toml trim --corner tt --samples 3 --at tstep=45n`.
-The 195 unit tests passed.
+ccia's last line was SIGNOFF FAIL, because four rows failed that signoff/pending did not yet list
+as they failed there; core's was SIGNOFF PASS (zero DRC errors, an LVS match, extraction and its
+noise row). Nothing of ccia is signed off. ngspice stopped four runs with a NaN from the kit's MOS
+model (doc/failures.md, "The mended tree's power-ups stopped in CI"): dies 3 of ss_cold and 8 of tt
+of the dc bench, so offset and cmrr lack a die each at those corners, die 3 of the trim bench at
+tt, and the stab run of pm_ref_code31 at ss_cold. signoff/pending now holds these four rows with
+'tool:' reasons, and each stopped run completed with another step: those figures are in the table,
+marked "rerun", and in signoff/pending. The faults check caught all five planted faults
+(function_tt 33.93 dB and model_gain 33.97 dB with Cfb doubled, fold_glitch 525 mV with
+break-before-make demodulator phases, wake_iref 0 uA with the start-up injectors off, rule_lub 70 um
+with the ties beside the NMOS sinks and cascodes left out). The Python tests did not run in that
+run, because `make test` stops at the failed sign-off; 215 unit tests pass with `make pytest`.
 
 | row | limit | worst | where | least .. greatest | view | state |
 |---|---|---|---|---|---|---|
-| offset | at least -25, at most 25 uV | -6.8219 uV | ff_hot, 3sigma of 12 samples | -6.8219 .. 6.6396 | extracted core | met |
-| gain | at least 39.5, at most 40.5 dB | 39.951 dB | ss_cold | 39.951 .. 39.959 | extracted core | met |
-| noise | at most 40 nV/rtHz | 25.549 nV/rtHz | ff_hot | 19.926 .. 25.549 | extracted core | met |
+| offset | at least -25, at most 25 uV | -7.3606 uV | ff_hot, 3sigma of 12 samples | -7.3606 .. 4.5398 (11 dies at tt and at ss_cold); rerun with 90 ns power-up steps: tt die 8 -1.155, ss_cold die 3 -0.956 | extracted core | not measured: two dies stopped (pending, tool:) |
+| gain | at least 39.5, at most 40.5 dB | 39.948 dB | ss_cold | 39.948 .. 39.957 | extracted core | met |
+| noise | at most 40 nV/rtHz | 25.55 nV/rtHz | ff_hot | 19.928 .. 25.55 | extracted core | met |
 | iref_trim | at least -5, at most 5 % | -0.7102 % | ff_hot temp=27 | -0.7102 .. 0.586 | schematic (iref) | met |
-| ic_drift | at most 15 % | 5.0483 % | ff_hot temp=125 | 2.303 .. 5.0483 | extracted core | met |
-| cmrr | at least 90 dB | 123.34 dB | tt sample 1 | 123.34 .. 161.64 | extracted core | met |
-| supply | at most 300 uA | 103.5 uA | tt | 103.5 .. 103.5 | extracted core | met |
-| offset_stretch | at least -5, at most 5 uV | -6.8219 uV | ff_hot, 3sigma of 12 samples | -6.8219 .. 6.6396 | extracted core | missed (stretch) |
-| ic_drift_stretch | at most 8 % | 5.0483 % | ff_hot temp=125 | 2.303 .. 5.0483 | extracted core | met (stretch) |
-| function_tt | at least 39.5, at most 40.5 dB | 39.957 dB | tt | 39.957 .. 39.957 | extracted core | met |
-| function | at least 39.5, at most 40.5 dB | 39.952 dB | ss_cold | 39.952 .. 39.959 | extracted core | met |
-| pm_loop | at least 45 deg | 94.991 deg | ff_hot | 94.991 .. 95.487 | extracted core | met |
-| pm_cmfb1 | at least 45 deg | 126.3 deg | ss_cold | 126.3 .. 126.67 | extracted core | met |
-| pm_cmfb2 | at least 45 deg | 139.61 deg | ff_hot | 139.61 .. 141.5 | extracted core | met |
+| ic_drift | at most 15 % | 5.0483 % | ff_hot temp=125 | 2.3031 .. 5.0483 | extracted core | met |
+| cmrr | at least 90 dB | 128.92 dB | tt | 128.92 .. 150.88 (34 dies); rerun: tt die 8 148.9 (90 ns), ss_cold die 3 160.7 (80 ns) | extracted core | not measured: two dies stopped (pending, tool:) |
+| supply | at most 300 uA | 103.87 uA | tt | 103.87 .. 103.87 | extracted core | met |
+| offset_stretch | at least -5, at most 5 uV | -7.3606 uV | ff_hot, 3sigma of 12 samples | -7.3606 .. 4.5398 (34 dies) | extracted core | missed (stretch) |
+| ic_drift_stretch | at most 8 % | 5.0483 % | ff_hot temp=125 | 2.3031 .. 5.0483 | extracted core | met (stretch) |
+| function_tt | at least 39.5, at most 40.5 dB | 39.953 dB | tt | 39.953 .. 39.953 | extracted core | met |
+| function | at least 39.5, at most 40.5 dB | 39.948 dB | ss_cold | 39.948 .. 39.956 | extracted core | met |
+| pm_loop | at least 45 deg | 94.633 deg | ff_hot | 94.633 .. 95.155 | extracted core | met |
+| pm_cmfb1 | at least 45 deg | 128.24 deg | ff_hot | 128.24 .. 130.4 | extracted core | met |
+| pm_cmfb2 | at least 45 deg | 110.02 deg | ss_cold | 110.02 .. 111.48 | extracted core | met |
 | pm_ref | at least 45 deg | 66.136 deg | ff_hot | 66.136 .. 70.039 | extracted core | met |
 | startup_iref | at least 5 uA | 6.3241 uA | ss_cold | 6.3241 .. 15.128 | extracted core | met |
 | startup_time | at most 500 us | 294.1 us | ss_cold | 224.1 .. 294.1 | extracted core | met |
-| model_ripple | at least -20, at most 20 % | 6.12 % | ss_cold | 4.122 .. 6.12 | model against extracted core | met |
+| model_ripple | at least -20, at most 20 % | 8.436 % | ss_cold | 5.974 .. 8.436 | model against extracted core | met |
 | rule_lub | at most 20 um | 9 um | tt | 9 .. 9 | drawn core (GDS) | met |
 | rule_wide_space | at least 0 um | 0.16 um | tt | 0.16 .. 0.16 | drawn core (GDS) | met |
 | **project rows** | | | | | | |
-| offset_duty_lo | at least -25, at most 25 uV | 2.6577 uV | tt sample 1 | -0.88936 .. 2.6577 | extracted core | met |
-| offset_duty_hi | at least -25, at most 25 uV | -4.3229 uV | tt sample 1 | -4.3229 .. 2.7944 | extracted core | met |
-| offset_ss_36 | at least -25, at most 25 uV | -5.528 uV | ss_cold cmpoints=0 vdd=3.6, 3sigma of 12 samples | -5.528 .. 5.0404 | extracted core | met |
-| release_vg | at least -1, at most 1 mV | 0.044849 mV | ff_hot | 0.024818 .. 0.044849 | extracted core | met |
-| release_signal | at most 1 mV | 0.8103 mV | tt | 0.6692 .. 0.8103 | extracted core | met |
-| release_signal_cm | at most 1 mV | 0.93994 mV | tt cmpos=0 | 0.51044 .. 0.93994 | extracted core | met |
-| iref_trim_mismatch | at least -5, at most 5 % | -1.3899 % (35 dies) | ss_cold temp=27 sample 3 | -1.3899 .. 1.085; tt die 3 rerun with 45 ns steps +0.401 | schematic (iref) | not measured: one die stopped (pending, tool:) |
-| bw_drift | at least -25, at most 25 % | -6.743 % | ss_cold cmfb=0 ref=0 ref27=1 temp=-55 | -6.743 .. 2.234 | extracted core | met |
+| offset_duty_lo | at least -25, at most 25 uV | -8.8706 uV | tt, 3sigma of 6 samples | -8.8706 .. 6.7904 | extracted core | met |
+| offset_duty_hi | at least -25, at most 25 uV | 4.3653 uV | tt, 3sigma of 6 samples | -4.3246 .. 4.3653 | extracted core | met |
+| offset_ss_36 | at least -25, at most 25 uV | -5.818 uV | ss_cold cmpoints=0 vdd=3.6, 3sigma of 12 samples | -5.818 .. 3.2997 | extracted core | met |
+| release_vg | at least -1, at most 1 mV | 0.045468 mV | ff_hot | 0.024894 .. 0.045468 | extracted core | met |
+| out_cm | at most 100 mV | 28.184 mV | ff_hot | 17.144 .. 28.184 | extracted core | met |
+| release_signal | at most 1 mV | 0.8355 mV | tt | 0.7464 .. 0.8355 | extracted core | met |
+| release_charge | at most 0.1 mV | 0.05501 mV | ff_hot | 0.02981 .. 0.05501 | extracted core | met |
+| release_signal_cm | at most 1 mV | 0.94803 mV | tt cmpos=0 | 0.51287 .. 0.94803 | extracted core | met |
+| iref_trim_mismatch | at least -5, at most 5 % | -1.3899 % (35 dies) | ss_cold temp=27 sample 3 | -1.3899 .. 1.085; tt die 3 rerun with 45 ns steps +0.401 (4976b12, the same iref) | schematic (iref) | not measured: one die stopped (pending, tool:) |
+| bw_drift | at least -25, at most 25 % | -6.717 % | ss_cold cmfb=0 ref=0 ref27=1 temp=-55 | -6.717 .. 2.166 | extracted core | met |
 | pm_ref_code0 | at least 45 deg | 62.934 deg | ff_hot cmfb=0 code4=0 main=0 | 62.934 .. 67.075 | extracted core | met |
-| pm_ref_code31 | at least 45 deg | 68.584 deg | ff_hot cmfb=0 code0=1 code1=1 code2=1 code3=1 code4=1 main=0 | 68.584 .. 72.028 | extracted core | met |
-| fold_glitch | at most 150 mV | 87.453 mV | ff_hot | 55.418 .. 87.453 | extracted core | met |
+| pm_ref_code31 | at least 45 deg | 68.584 deg (tt, ff_hot) | ff_hot cmfb=0 code0=1 code1=1 code2=1 code3=1 code4=1 main=0 | 68.584 .. 71.324; ss_cold rerun with 90 ns power-up steps 72.028 | extracted core | not measured: one run stopped (pending, tool:) |
+| fold_glitch | at most 150 mV | 80.655 mV | ff_hot | 55.139 .. 80.655 | extracted core | met |
+| fold_glitch_fs | at most 150 mV | 95.345 mV | ff_hot | 71.865 .. 95.345 | extracted core | met |
 | wake_iref | at least 5 uA | 6.3227 uA | ss_cold | 6.3227 .. 15.126 | schematic (iref) | met |
 | rppd_noise | at least -2, at most 2 % | 0.94608 % | ss_cold | 0.43897 .. 0.94608 | kit resistor | met |
 | model_gain | at least 39.5, at most 40.5 dB | 39.999 dB | ss_cold noise=0 transient=0 | 39.999 .. 40 | model | met |
 | **core** | | | | | | |
-| noise_core | at most 40 nV/rtHz | 25.549 nV/rtHz | ff_hot | 19.926 .. 25.549 | extracted core | met |
+| noise_core | at most 40 nV/rtHz | 25.55 nV/rtHz | ff_hot | 19.928 .. 25.55 | extracted core | met |
+
+The reruns are copies of the decks that signoff wrote in that run, run by ngspice alone with the
+power-up step changed (2026-12-26); ss_cold die 3 of the dc bench stopped again with 90 ns at its
+third point, and completed with 80 ns. The clock-loss detector, the ripple-reduction loop, the
+programmable gain and the other parts that signoff/pending lists are not built, and their rows
+have no figure.
 
 The release rows read the virtual-node differential in the first whole chop period after holdi has
 opened the input short. With 10 mV on the bridge that mean is mostly the loop settling the step

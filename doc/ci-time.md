@@ -1,5 +1,38 @@
 # CI time
 
+## The run of 6b2621c
+
+The clean-clone run of `.ci/run` at commit 6b2621c (2026-12-26, empty HOME, 8 cores) took 107 min
+against the 35 min bound of architecture.md ("CI time of the modes"), which is not met and stands in
+signoff/pending as ci_time. Its spec check took 5686 s of wall time and its faults check 666 s. One
+to three other ngspice runs (the traps and reruns of doc/failures.md) shared the eight cores for
+most of it, so the figures below run high by up to about a third. Its netlists and benches are those
+of 7e72368, the tree without the clock-loss detector. The run-seconds were read from the files'
+times in build/signoff/ccia/spec, from a run's deck (or command) being written to the last file of
+its folder being closed; a run that ngspice stopped counts up to its stop.
+
+| bench | runs | wall s a run (mean) | longest | run-seconds |
+|---|---|---|---|---|
+| dc | 51 | 491.8 | 861.4 | 25,082 |
+| duty | 6 | 358.6 | 406.8 | 2151 |
+| gain | 3 | 2259.3 | 2330.3 | 6777 |
+| glitch | 3 | 101.6 | 119.0 | 304 |
+| ic | 6 | 89.0 | 92.7 | 533 |
+| model | 6 | 192.3 | 331.6 | 1154 |
+| noise | 3 | 47.9 | 48.2 | 143 |
+| release | 6 | 159.5 | 173.3 | 957 |
+| rnoise | 3 | 0.4 | 0.5 | 1 |
+| rules | 3 | 5.2 | 5.3 | 15 |
+| stab | 15 | 93.9 | 184.0 | 1408 |
+| startup | 3 | 1535.8 | 1655.3 | 4607 |
+| supply | 1 | 125.7 | 125.7 | 126 |
+| trim | 39 | 49.1 | 60.7 | 1915 |
+| wake | 3 | 16.0 | 18.0 | 47 |
+| all | | | | 45,227 |
+
+The dc bench holds more than half of it, and the gain and start-up benches, three runs each, set the
+longest single runs (39 and 28 min). No cut has been made since the run of 4976b12 below.
+
 ## The run of 44462bc
 
 The clean-clone run of `.ci/run` at commit 44462bc (2026-12-26, empty HOME, 8 cores) took 6628 s,

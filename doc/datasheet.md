@@ -63,8 +63,8 @@ open. The output carries the demodulated offset of the first stage as a triangle
 of the signal, and a following converter should average over whole chop periods. ota2's CMFB2
 senses the average of OUTP and OUTN through two strings of the kit's rhigh (about 21 MOhm a side at
 tt) with 1 pF feed-forward capacitors, so the output common mode stays at VDD/2 over the whole
-swing: the common mode at +-1 V differential lay 23.07 mV from VDD/2 at tt and 28.18 mV at ff_hot
-in the clean-clone CI run of 44462bc (extracted core, nominal die), whose ota2 is the present one.
+swing: the common mode at +-1 V differential lay 17.14 to 28.18 mV from VDD/2 at tt, ss_cold and
+ff_hot in the clean-clone CI run of 6b2621c (extracted core, nominal die).
 
 If CLK stops, the choppers stay in one phase and the amplifier becomes a continuous-time amplifier
 whose input carries ota1's own offset: within about 30 us the output moves by the noise gain
@@ -86,11 +86,12 @@ VDD 3.0 V to 3.6 V, -55 C to 125 C, 1 kOhm source resistance each side, 10 pF on
 27 C), ss_cold (ss, 3.0 V, -55 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs).
 Mismatch rows draw 12 dies at each corner.
 
-The table describes the netlists of 4976b12, before CMFB2's resistive averaging, the delay line's
-capacitors and the wider input short; no clean-clone CI run of the present netlists has passed yet
-(doc/failures.md). Every figure
-comes from the CI run of 4976b12, the clean-clone run of `.ci/run` at commit 4976b12
-on 2026-12-26 with an empty HOME and a whole `signoff run` of signoff/ccia.toml. The rows of IMON
+Every figure of the table comes from the CI run of 6b2621c, the clean-clone run of `.ci/run` at
+commit 6b2621c on 2026-12-26 with an empty HOME and a whole `signoff run` of signoff/ccia.toml,
+whose netlists are the present ones. In that run ngspice stopped four runs with a NaN from the kit's
+MOS model (doc/failures.md): two dc dies, one trim die and the stab run of the reference loop at
+code 31 at ss_cold; their rows give the dies that completed, and the same runs with another step
+are named in the README. The rows of IMON
 after trim simulate the reference alone as a schematic. Every other row simulates the whole
 amplifier, in which core is the netlist extracted from its layout (capacitance only) and iref,
 clkgen and ota2 are schematics. No figure of this table comes from the model, whose figures follow
@@ -101,20 +102,20 @@ value.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| closed-loop gain | 100 Hz sine of 5 mV, chopping | 39.951 | 39.956 | 39.959 | dB | gain |
-| full-scale gain | DC, +-10 mV, chopping | 39.952 | 39.957 | 39.959 | dB | function |
-| closed-loop bandwidth | main-loop crossover, CLK held | 9.10 | 11.19 | 13.24 | kHz | fc_loop_hz of the stab bench |
-| bandwidth against 27 C | -55 C and 125 C, same process | -6.74 | | 2.23 | % | bw_drift |
-| residual input offset | mean -+ 3 sigma over the dies | -6.82 | -5.93, 5.64 | 6.64 | uV | offset |
-| residual input offset | ss_cold at 3.6 V, mean -+ 3 sigma | -5.53 | | 5.04 | uV | offset_ss_36 |
-| residual input offset | CLK duty 49.9 % and 50.1 %, 6 dies at tt | -4.32 | | 2.79 | uV | offset_duty_lo, offset_duty_hi |
-| DC CMRR | input common mode moved by 0.5 V, each die | 123.3 | | | dB | cmrr |
-| input noise density | 100 kHz, CLK held, bridge resistors included, an estimate from .noise | 19.9 | 22.5 | 25.5 | nV/rtHz | noise |
-| supply current | 3.3 V, tt, chopping | | 103.5 | | uA | supply |
-| phase margin, main loop | CLK held | 95.0 | 95.5 | | deg | pm_loop |
-| phase margin, CMFB1 | | 126.3 | 126.5 | | deg | pm_cmfb1 |
-| phase margin, CMFB2 | | 139.6 | 141.5 | | deg | pm_cmfb2 |
-| phase margin, reference loop | codes 0, 16 and 31 | 62.9 | 69.2 | | deg | pm_ref, pm_ref_code0, pm_ref_code31 |
+| closed-loop gain | 100 Hz sine of 5 mV, chopping | 39.948 | 39.953 | 39.957 | dB | gain |
+| full-scale gain | DC, +-10 mV, chopping | 39.948 | 39.953 | 39.956 | dB | function |
+| closed-loop bandwidth | main-loop crossover, CLK held | 9.08 | 11.16 | 13.19 | kHz | fc_loop_hz of the stab bench |
+| bandwidth against 27 C | -55 C and 125 C, same process | -6.72 | | 2.17 | % | bw_drift |
+| residual input offset | mean -+ 3 sigma over the dies (34 of 36) | -7.36 | -6.81, 4.22 | 4.54 | uV | offset |
+| residual input offset | ss_cold at 3.6 V, mean -+ 3 sigma | -5.82 | | 3.30 | uV | offset_ss_36 |
+| residual input offset | CLK duty 49.9 % and 50.1 %, 6 dies at tt, mean -+ 3 sigma | -8.87 | | 6.79 | uV | offset_duty_lo, offset_duty_hi |
+| DC CMRR | input common mode moved by 0.5 V, each die (34 of 36) | 128.9 | | | dB | cmrr |
+| input noise density | 100 kHz, CLK held, bridge resistors included, an estimate from .noise | 19.9 | 22.5 | 25.6 | nV/rtHz | noise |
+| supply current | 3.3 V, tt, chopping | | 103.9 | | uA | supply |
+| phase margin, main loop | CLK held | 94.6 | 95.2 | | deg | pm_loop |
+| phase margin, CMFB1 | | 128.2 | 130.0 | | deg | pm_cmfb1 |
+| phase margin, CMFB2 | | 110.0 | 110.1 | | deg | pm_cmfb2 |
+| phase margin, reference loop | codes 0, 16 and 31 (code 31 at tt and ff_hot) | 62.9 | 69.2 | | deg | pm_ref, pm_ref_code0, pm_ref_code31 |
 | gm UT/ID of the input pair | 27 C | | 0.394 | | | gm_ut_id_27 of the ic bench |
 | gm UT/ID against 27 C | -55 C and 125 C | | | 5.05 | % | ic_drift |
 | IMON after trim | 27 C, each process corner | -0.71 | 0.00 | 0.59 | % | iref_trim |

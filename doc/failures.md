@@ -410,3 +410,25 @@ ramp, where every node is near 0 V; nantrap names a square root of a negative nu
 psp103.osdi at core's X382, a finger of ota1's PMOS load (la, gate cmfb1_i), which carries no
 current there. Nothing of the circuit explains it. Its mid-rail offset read -0.956 uV with 90 ns
 steps; dies 1, 2 and 4 completed.
+The clean-clone runs of 58fd040 and of 6b2621c stopped tt die 8 too, in the transient operating
+point of its third point (common mode VDD/2 + 0.5 V), at its first step. A copy of that run's deck
+that runs the third point's power-up alone stopped in the same way, and nantrap names a square root
+of a negative number in psp103.osdi at iref's XPH1, the first 100 um PMOS of the power-up timer,
+which carries no current at that point (ngspice alone on copies of the deck `signoff sim` wrote,
+2026-12-26). Nothing of the circuit explains this one either.
+
+The clean-clone run of `.ci/run` on 6b2621c (2026-12-26, empty HOME, 107 min), whose netlists and
+benches are those of 7e72368, stopped four runs, each trapped with nantrap on a copy of its deck:
+
+| run | where it stopped | first device (nantrap) | the same run with another step |
+|---|---|---|---|
+| dc, ss_cold die 3 | second point's power-up, first step | core's X382, ota1's load | 90 ns: -0.956 uV, third point stopped; 80 ns: -0.956 uV, 160.7 dB |
+| dc, tt die 8 | third point's power-up, first step | iref's XPH1, the power-up timer | 90 ns: -1.155 uV, 148.9 dB |
+| trim, tt die 3, code 24 | 197.17 us, as on 4976b12 (the same iref) | iref's XPD, the PMOS mirror diode | 45 ns: +0.401 % (on 4976b12) |
+| stab, ss_cold, reference's loop at code 31 | its transient operating point | iref's XPD | 90 ns: 72.028 deg |
+
+The dc stops come at the first step of a power-up, where every node is near 0 V; the trim stop's
+state is given in "Runs that ngspice stopped, trapped"; ngspice keeps nothing of the stab run's
+transient operating point. The rows stand in signoff/pending with 'tool:' reasons and these
+figures. The other 50 dc runs, 35 trim dies and 14
+stab runs completed, and every other row was met.
