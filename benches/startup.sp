@@ -1,6 +1,6 @@
 * startup - supply ramps of 1 us and 1 ms with 10 mV on the bridge: IMON at the end, output settling,
 * the virtual nodes after release and the charge that stays on them (rows startup_iref, startup_time,
-* release_signal, release_charge, release_peak)
+* release_signal, release_charge)
 .include cells/ccia.spice
 * 40 ns steps, because with 45 and 50 ns ngspice stops ss_cold's slow ramp in iref's ptat core
 * while the reference starts (timestep too small)

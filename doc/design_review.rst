@@ -5,7 +5,7 @@ The review table of ccia. R1-R16 were found by reading the plan before any circu
 by a second reading of the plan and the specification, R17-R22 and R28-R29 in the first transistor
 cut, R23-R27 by reading the layout and model plan, L1 in the first extraction of the drawn core,
 R30-R35 in a clean-clone run, reruns and crossings of the drawn core, R36-R53 and R59 in a review of
-the first release, and R54-R58 in a reading of the plan's ripple-reduction loop, programmable gain,
+the first release, R60 in the traps of the CI run of 6b2621c, and R54-R58 in a reading of the plan's ripple-reduction loop, programmable gain,
 clock loss and output common mode. Each row gives the failing
 case, its severity, the fix or the reason for none, the test or run that covers it, and its state
 today.
@@ -416,9 +416,11 @@ figures of the run they name.
      - Partly fixed: release_charge reads 0.030 to 0.055 mV at tt, ss_cold and ff_hot,
        release_signal 0.75-0.84 mV and release_signal_cm 0.51-0.95 mV (CI run of 6b2621c); release_charge_cm read 0.0035-0.030 mV at
        either end of the common-mode range at tt, ss_cold and ff_hot (``signoff sim
-       crossings/ccia.toml release``, 2026-12-26). The first period at every crossing is not
-       shown below 1 mV: the slow opening was taken out, and ``make crossings`` on the final tree
-       did not complete (signoff/pending).
+       crossings/ccia.toml release``, 2026-12-26). The first period is not below 1 mV at every
+       crossing, because the slow opening was taken out: ``make crossings`` on 6b2621c read
+       release_signal 1.130 mV at fs_hot and 1.017 mV at ss_cold_bcs, release_signal_cm 1.103 mV
+       at fs_hot, and release_charge 0.108 mV at fs_hot and sf_hot (doc/crossings.md,
+       signoff/pending).
    * - R39
      - CLK's duty is specified at 50 +- 0.1 %, which a customer cannot hold at a pin.
      - moderate
@@ -517,8 +519,10 @@ figures of the run they name.
      - Partly fixed: the taps stay within 0.11 V of the rails (study); the NAND stack node still
        reaches -0.15 V, and a timer's output 0.21 V above VDD for a few ns as the clock returns
        (a reset ramp's edge through the threshold inverter's overlap), both short of a junction's
-       conduction. The crossings' stops of the final tree are not trapped yet: ``make crossings``
-       did not complete.
+       conduction. ``make crossings`` on 6b2621c stopped three runs, each trapped
+       (doc/crossings.md): at the two start-up stops only clkgen's stack nodes lay beyond a rail,
+       by 0.11-0.16 V, and a copy of the stopped release run showed the hold timer's chain nodes
+       far below VSS (R60).
    * - R52
      - test_misses_as_flagged in tests/test_trim.py looped over an empty list and could not fail.
      - minor
@@ -573,6 +577,15 @@ figures of the run they name.
      - The charge-sharing term in the model's gain; a linearity row on the transistors.
      - The model's gain row; a linearity row over nine DC inputs.
      - Not built yet (signoff/pending, model_gain_error and linearity).
+   * - R60
+     - The three nodes between the hold timer's four 0.5u x 100u PMOS (th1-th3) carry only those
+       devices' own charge and swing below VSS in a power-up: -2.90 to -4.11 V in a transient copy
+       of the dc bench's power-up of tt die 8, -12.5 V on th1 in a copy of the release deck's 1 us
+       ramp; nantrap named XPH1 at that die's stop in the CI run of 6b2621c.
+     - serious
+     - A 5u x 5u cap_cmim from each node to VDD (study: the same copy stayed within the rails).
+     - Every bench's power-up; the dc bench's mismatch dies.
+     - Not built yet (signoff/pending, timer_chain).
    * - L1
      - The drawn core read -12.7 uV of offset at tt with no mismatch.
      - serious

@@ -46,13 +46,17 @@ as they failed there; core's was SIGNOFF PASS (zero DRC errors, an LVS match, ex
 noise row). Nothing of ccia is signed off. ngspice stopped four runs with a NaN from the kit's MOS
 model (doc/failures.md, "The mended tree's power-ups stopped in CI"): dies 3 of ss_cold and 8 of tt
 of the dc bench, so offset and cmrr lack a die each at those corners, die 3 of the trim bench at
-tt, and the stab run of pm_ref_code31 at ss_cold. signoff/pending now holds these four rows with
-'tool:' reasons, and each stopped run completed with another step: those figures are in the table,
-marked "rerun", and in signoff/pending. The faults check caught all five planted faults
+tt, and the stab run of pm_ref_code31 at ss_cold. signoff/pending now holds these four rows, and
+each stopped run completed with another step: those figures are in the table, marked "rerun", and
+in signoff/pending. The stop of tt die 8 has a cause in the circuit, not fixed yet: the three nodes
+between the hold timer's long PMOS swing below VSS in the power-up (signoff/pending, timer_chain). The faults check caught all five planted faults
 (function_tt 33.93 dB and model_gain 33.97 dB with Cfb doubled, fold_glitch 525 mV with
 break-before-make demodulator phases, wake_iref 0 uA with the start-up injectors off, rule_lub 70 um
 with the ties beside the NMOS sinks and cascodes left out). The Python tests did not run in that
-run, because `make test` stops at the failed sign-off; 215 unit tests pass with `make pytest`.
+run, because `make test` stops at the failed sign-off. The clean-clone run of `.ci/run` at 9a0da62
+(2026-12-27, empty HOME, the same netlists and benches, with the four rows in signoff/pending) gave
+the same failures and ended with SIGNOFF OPEN for ccia, SIGNOFF PASS for core, all five faults
+caught and 215 unit tests passed, exit 0, in 159 min while `make crossings` shared the cores.
 
 | row | limit | worst | where | least .. greatest | view | state |
 |---|---|---|---|---|---|---|
@@ -106,9 +110,10 @@ have no figure.
 The release rows read the virtual-node differential in the first whole chop period after holdi has
 opened the input short. With 10 mV on the bridge that mean is mostly the loop settling the step
 that reaches Cin at that moment, and the next period reads about half of it. Nine more corners
-were run outside CI (doc/crossings.md). There, release_signal reads 1.14 mV at fs_hot and 1.01 mV
-at ss_cold_bcs, and release_signal_cm 1.21 mV at fs_hot with the bridge at VDD - 0.3 V, against the
-project's 1 mV bound, and signoff/pending lists them.
+were run outside CI (`make crossings` on 6b2621c, doc/crossings.md). There, release_signal reads
+1.130 mV at fs_hot and 1.017 mV at ss_cold_bcs, release_signal_cm 1.103 mV at fs_hot with the
+bridge at VDD - 0.3 V, against the project's 1 mV bound, and release_charge 0.108 mV at fs_hot and
+sf_hot against 0.1 mV; signoff/pending lists them.
 
 ## Pins
 

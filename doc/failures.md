@@ -415,7 +415,9 @@ point of its third point (common mode VDD/2 + 0.5 V), at its first step. A copy 
 that runs the third point's power-up alone stopped in the same way, and nantrap names a square root
 of a negative number in psp103.osdi at iref's XPH1, the first 100 um PMOS of the power-up timer,
 which carries no current at that point (ngspice alone on copies of the deck `signoff sim` wrote,
-2026-12-26). Nothing of the circuit explains this one either.
+2026-12-26). A transient copy of that power-up later showed the timer's chain nodes far below VSS
+("The hold timer's chain nodes swung far below VSS in a power-up"), so this stop has a cause in
+the circuit.
 
 The clean-clone run of `.ci/run` on 6b2621c (2026-12-26, empty HOME, 107 min), whose netlists and
 benches are those of 7e72368, stopped four runs, each trapped with nantrap on a copy of its deck:
@@ -427,8 +429,25 @@ benches are those of 7e72368, stopped four runs, each trapped with nantrap on a 
 | trim, tt die 3, code 24 | 197.17 us, as on 4976b12 (the same iref) | iref's XPD, the PMOS mirror diode | 45 ns: +0.401 % (on 4976b12) |
 | stab, ss_cold, reference's loop at code 31 | its transient operating point | iref's XPD | 90 ns: 72.028 deg |
 
-The dc stops come at the first step of a power-up, where every node is near 0 V; the trim stop's
+The dc stops come at the first step of a power-up, where every node is near 0 V (tt die 8's has a
+cause in the circuit, below); the trim stop's
 state is given in "Runs that ngspice stopped, trapped"; ngspice keeps nothing of the stab run's
 transient operating point. The rows stand in signoff/pending with 'tool:' reasons and these
 figures. The other 50 dc runs, 35 trim dies and 14
 stab runs completed, and every other row was met.
+
+## The hold timer's chain nodes swung far below VSS in a power-up
+Cause: iref's hold timer charges tc through four 0.5u x 100u PMOS in series (XPH1-XPH4, gates on
+VSS). The three nodes between them, th1-th3, carry nothing but those devices' own charge, and a p+
+node in the n-well at VDD has no junction that holds it above VSS. In a transient copy of the dc
+bench's power-up of tt die 8 (the 100 us supply ramp from zero, `tran 100n 60u uic` in place of the
+transient operating point, with the bridge at VDD/2 + 0.5 V) th1, th2 and th3 fell to -2.90, -3.95
+and -4.11 V at 24-39 us, and in a copy of the release deck at sf_cold (1 us ramp, bridge at VDD -
+0.3 V, 1 us record) th1 reached -12.5 V 0.28 us into the ramp. nantrap named XPH1 at the stop of tt
+die 8's third power-up in CI, and core's X8 at the stop of that release run at 0.21 us of its own
+record (`make crossings`), so at least the first of these stops has a cause in the circuit, not in
+the kit's model alone. Whether the other stops share it is not known.
+Fix: not built yet. A 5u x 5u cap_cmim from each of th1-th3 to VDD kept all three within the rails
+(least 1.7 uV) in the same copy of the dc power-up (ngspice alone, 2026-12-27); its effect on the
+hold time has not been run. It stands in signoff/pending (timer_chain), and every bench must be run
+again once it is in.
