@@ -37,9 +37,10 @@ The figures below come from one run of `make crossings JOBS=7` on commit 6b2621c
 the eight cores. Its netlists are those of the present tree: CMFB2 by resistive averaging, the
 delay line's own capacitors and the wider input short. The core is the netlist extracted from its
 drawn layout (LVS matched), while iref, clkgen and ota2 are schematics. From 01:00 on 2026-12-27 it
-ran at the lowest priority behind that CI run, and its last two parts, the dc bench at zero input
-and the release runs at the lock's corners, had not completed when this record was written, so
-their tables say what is missing. ngspice stopped three runs, and rows are missed at some
+ran at the lowest priority behind that CI run, and seven of its nine dc runs at zero input hit
+signoff's 30 min time-out; they were run again alone afterwards (`signoff sim crossings/ccia.toml dc
+--corner ss_cold_36,ff_hot_30,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_bcs --samples 0 --at full=0`,
+2026-12-27), and their figures come from that run. ngspice stopped three runs, and rows are missed at some
 crossings. Each stopped run was trapped with nantrap (doc/failures.md) and run again with a smaller
 step by `signoff sim`, and those figures are marked "rerun". A state is against the row's limit in the specification's table or in
 the project's rows.
@@ -146,7 +147,7 @@ crossings/ccia.toml release --corner sf_cold --samples 0 --at tmax=45n`):
 
 | run | stop | first device (nantrap) | at the last accepted points | rerun |
 |---|---|---|---|---|
-| startup, sf_cold, slow ramp | 305.45 us, VDD 0.92 V | core's X413, ota1's PMOS diode on isnk1 | the internal stack nodes of three clkgen gates 0.11-0.15 V beyond a rail in the last 2 us, every node finite | 35 ns: stopped again at 390.12 us; 30 ns: not completed when this record was written |
+| startup, sf_cold, slow ramp | 305.45 us, VDD 0.92 V | core's X413, ota1's PMOS diode on isnk1 | the internal stack nodes of three clkgen gates 0.11-0.15 V beyond a rail in the last 2 us, every node finite | 35 ns: stopped again at 390.12 us (nantrap: core's X336, a PMOS on the same isnk1 mirror); 30 ns: hit signoff's 60 min time-out while it ran behind CI, no figure |
 | startup, ss_cold_bcs, slow ramp | 305.82 us, VDD 0.92 V | core's X299, an input-chopper PMOS finger (inn to ip, gate p2b) | the same stack nodes 0.14-0.16 V beyond a rail, every node finite | 35 ns: completed |
 | release, sf_cold, bridge at VDD - 0.3 V | 0.21 us into the 1 us supply ramp | core's X8, a feedback-chopper PMOS finger (outp to fp, gate p1b) | not recorded; a copy that records 1 us did not stop, and in it the hold timer's th1 fell to -12.5 V at 0.28 us | 45 ns: completed |
 
@@ -177,12 +178,12 @@ held.
 
 | corner | vos_uv | vos_lo_uv | vos_hi_uv | cmrr_db | release_vg | state |
 |---|---|---|---|---|---|---|
-| ss_cold_36 | - | - | - | - | - mV | not completed |
-| ff_hot_30 | - | - | - | - | - mV | not completed |
-| sf_cold | - | - | - | - | - mV | not completed |
-| sf_hot | - | - | - | - | - mV | not completed |
-| fs_cold | - | - | - | - | - mV | not completed |
-| fs_hot | - | - | - | - | - mV | not completed |
-| ss_cold_bcs | - | - | - | - | - mV | not completed |
+| ss_cold_36 | -0.289988 | -0.340568 | -0.255507 | 141.405 | 0.0293532 mV | within the limits |
+| ff_hot_30 | -0.0657772 | -0.0392086 | -0.0226615 | 155.626 | 0.0358454 mV | within the limits |
+| sf_cold | -0.310677 | -0.367392 | -0.16552 | 133.898 | 0.0271678 mV | within the limits |
+| sf_hot | 0.0693219 | 0.150281 | 0.185225 | 149.132 | 0.0279539 mV | within the limits |
+| fs_cold | -0.342472 | -0.250646 | -0.178973 | 142.893 | 0.0273285 mV | within the limits |
+| fs_hot | 0.0305834 | 0.15795 | 0.0580756 | 140.011 | 0.0273983 mV | within the limits |
+| ss_cold_bcs | -0.291186 | -0.231863 | -0.161913 | 143.104 | 0.0317933 mV | within the limits |
 | ff_hot_wcs | -0.0924429 | 0.0137472 | 0.00945978 | 167.356 | 0.0250293 mV | within the limits |
 | ss_hot_wcs | 0.14532 | 0.295433 | 0.315443 | 153.975 | 0.0255454 mV | within the limits |
