@@ -1,14 +1,14 @@
 Design review
 =============
 
-The review table of ccia. R1-R16 were found by reading the plan before any circuit existed, S1-S4
-by a second reading of the plan and the specification, R17-R22 and R28-R29 in the first transistor
-cut, R23-R27 by reading the layout and model plan, L1 in the first extraction of the drawn core,
-R30-R35 in a clean-clone run, reruns and crossings of the drawn core, R36-R53 and R59 in a review of
-the first release, R60 in the traps of the CI run of 6b2621c, and R54-R58 in a reading of the plan's ripple-reduction loop, programmable gain,
-clock loss and output common mode. Each row gives the failing
-case, its severity, the fix or the reason for none, the test or run that covers it, and its state
-today.
+The review table of ccia. R1-R16 were found by reading the plan before any circuit existed, S1-S4 by
+a second reading of the plan and the specification, R17-R22 and R28-R29 in the first transistor cut,
+R23-R27 by reading the layout and model plan, L1 in the first extraction of the drawn core, R30-R35
+in a clean-clone run, reruns and crossings of the drawn core, R36-R53 and R59 in a review of the
+first release, R60 in the traps of the CI run of 6b2621c, R61 in a reading of the datasheet and the
+trim command line, and R54-R58 in a reading of the plan's ripple-reduction loop, programmable gain,
+clock loss and output common mode. Each row gives the failing case, its severity, the fix or the
+reason for none, the test or run that covers it, and its state today.
 
 "CI run" is the clean-clone run of ``.ci/run`` at commit c3adae7 (2026-12-25), on the extracted
 core with the other blocks as schematics, "run of 497ee8f" the whole sign-off run of that commit,
@@ -586,6 +586,13 @@ figures of the run they name.
      - A 5u x 5u cap_cmim from each node to VDD (study: the same copy stayed within the rails).
      - Every bench's power-up; the dc bench's mismatch dies.
      - Not built yet (signoff/pending, timer_chain).
+   * - R61
+     - The datasheet said the power-up timer waits for the supply; it never senses it. A negative
+       IMON written -8.2e-6 exited 2, not 1.
+     - minor
+     - Text corrected; such values are joined to their option.
+     - tests/test_trim.py.
+     - Fixed.
    * - L1
      - The drawn core read -12.7 uV of offset at tt with no mismatch.
      - serious

@@ -198,6 +198,7 @@ class Records(unittest.TestCase):
         "trim_record_swapped_codes.csv": ("refused", "non-monotonic"),
         "trim_record_microamperes.csv": ("refused", "not a reading of this reference in amperes"),
         "trim_record_decimal_comma.csv": ("refused", "not a reading of this reference in amperes"),
+        "trim_record_negative_exponent.csv": ("refused", "must be > 0"),
     }
 
     def test_every_record_listed(self):
@@ -274,6 +275,22 @@ class Cli(unittest.TestCase):
         self.assertEqual(p.returncode, 1)
         self.assertEqual(p.stdout, "")
         self.assertIn("non-monotonic", p.stderr)
+
+    def test_negative_exponent_refused(self):
+        code_a, imon_a, code_b, imon_b = read_record("trim_record_negative_exponent.csv")
+        for args in (("--code-a", code_a, "--imon-a", imon_a, "--code-b", code_b, "--imon-b", imon_b),
+                     ("--code-a", code_b, "--imon-a", imon_b, "--code-b", code_a, "--imon-b", imon_a)):
+            with self.subTest(args=args):
+                p = run_cli(*args)
+                self.assertEqual(p.returncode, 1, p.stderr)
+                self.assertEqual(p.stdout, "")
+                self.assertIn("must be > 0", p.stderr)
+
+    def test_value_missing_after_option(self):
+        p = run_cli("--imon-a", "--imon-b", "1.18507e-5")
+        self.assertEqual(p.returncode, 2)
+        self.assertEqual(p.stdout, "")
+        self.assertIn("--imon-a", p.stderr)
 
     def test_no_measurements(self):
         p = run_cli()

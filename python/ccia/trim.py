@@ -115,6 +115,24 @@ def trim(code_a, imon_a, code_b, imon_b, target=TARGET_A):
     return Trim(code, in_range, x16, a, current(code, a, x16))
 
 
+VALUE_OPTIONS = ("--code-a", "--imon-a", "--code-b", "--imon-b", "--target")
+
+
+def _joined(argv):
+    """Each value option joined to the token after it, so that argparse keeps a negative reading
+    in exponent form (-8.2e-6) as its value instead of taking it for an option."""
+    out, i = [], 0
+    while i < len(argv):
+        token = argv[i]
+        if token in VALUE_OPTIONS and i + 1 < len(argv) and not argv[i + 1].startswith("--"):
+            out.append(f"{token}={argv[i + 1]}")
+            i += 2
+        else:
+            out.append(token)
+            i += 1
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m ccia.trim",
@@ -125,7 +143,7 @@ def main(argv=None):
     parser.add_argument("--code-b", default=str(CODE_B))
     parser.add_argument("--imon-b", required=True, help="IMON at code b, in A")
     parser.add_argument("--target", default=str(TARGET_A), help="target current, in A")
-    args = parser.parse_args(argv)
+    args = parser.parse_args(_joined(sys.argv[1:] if argv is None else list(argv)))
     try:
         result = trim(args.code_a, args.imon_a, args.code_b, args.imon_b, args.target)
     except TrimError as err:

@@ -50,12 +50,14 @@ GDS by layout/render.py.
 
 ## Operation
 
-At power-up the reference starts, and its power-up timer holds the amplifier until the supply and
-the bias have settled. While the timer runs, the virtual nodes (vgp, vgn) are switched to their bias
-vcmi, o1p is shorted to o1n, OUTP to OUTN, and INP to INN by a transmission gate that conducts over
-the whole input common-mode range. The timer releases hold first and holdi about 1 us later, so the
-virtual nodes float before the clamps and the input short open. The output then settles within the
-start-up time of the table below.
+At power-up the reference starts, and its power-up timer holds the amplifier for a time set by its
+own current and capacitor after the reference is ready. The timer does not sense the supply: with
+the slow supply ramp of the start-up rows (1 ms) it releases before the supply has settled. While
+the timer runs, the virtual nodes (vgp, vgn) are switched to their bias vcmi, o1p is shorted to o1n,
+OUTP to OUTN, and INP to INN by a transmission gate that conducts over the whole input common-mode
+range. The timer releases hold first and holdi about 1 us later, so the virtual nodes float before
+the clamps and the input short open. With either supply ramp (1 us or 1 ms) the output then settles
+within the start-up time of the table below.
 
 In operation CLK drives clkgen, whose p phases (break before make) switch the input and feedback
 choppers and whose d phases (make before break) switch the demodulator, so no fold node is ever left
@@ -230,9 +232,10 @@ gives no code. For example, a current written with its unit:
 
 Missing, non-numeric, non-finite, zero or negative currents, equal codes, codes outside 0 to 31,
 currents that do not rise from code 8 to code 24, and ratios that no x16 between 2.22 and 10 can
-give are refused in the same way. A current outside 1 uA to 100 uA is refused as well, because it
-is no reading of this reference in amperes. This catches a record written in microamperes or with
-decimal commas:
+give are refused in the same way; a negative current is refused whether it follows its option as a
+separate argument (--imon-a -8.2619e-6) or joined to it (--imon-a=-8.2619e-6). A current outside 1
+uA to 100 uA is refused as well, because it is no reading of this reference in amperes. This catches
+a record written in microamperes or with decimal commas:
 
     $ PYTHONPATH=python python3 -m ccia.trim --code-a 8 --imon-a 8.2619 --code-b 24 --imon-b 11.8507
     trim: imon at code 8 is 8.262 A: outside 1e-06..0.0001 A, not a reading of this reference in amperes

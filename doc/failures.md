@@ -451,3 +451,17 @@ Fix: not built yet. A 5u x 5u cap_cmim from each of th1-th3 to VDD kept all thre
 (least 1.7 uV) in the same copy of the dc power-up (ngspice alone, 2026-12-27); its effect on the
 hold time has not been run. It stands in signoff/pending (timer_chain), and every bench must be run
 again once it is in.
+
+## The datasheet said the power-up timer waits for the supply
+Cause: the hold timer charges its capacitor from the moment the reference is ready and has no
+input from the supply, so on a slow supply ramp (1 ms) it releases before the supply has settled;
+the start-up post-processing already said so, the datasheet's "Operation" did not.
+Fix: "Operation" now says the timer holds for a time set by its own current and capacitor and does
+not sense the supply.
+
+## A negative IMON reading in exponent form exited 2
+Cause: the trim procedure's command-line parser took a value that begins with a minus sign and
+carries an exponent (--imon-a -8.2619e-6) for an option, reported the value missing and exited 2,
+not 1 as the exit table says for a refused reading. No code was printed.
+Fix: each value option is joined to the token after it before parsing, so the reading reaches the
+procedure and is refused with exit 1; tests/test_trim.py passes such a record in both orders.
