@@ -399,8 +399,10 @@ figures of the run they name.
        15 us read 196.8 and 135.5 mV on the worst die (doc/failures.md). The same run stopped the
        power-up of 15 of 36 dc dies and kept hold high after two power-ups at ss_cold, which the tree
        just before the detector did not show on eight tt dies, so the detector was taken out again
-       and stands in signoff/pending (clock_loss) with its rows. The datasheet's operation section
-       now says what a stopped clock does.
+       and stands in signoff/pending (clock_loss) with its rows. Traps on a copy of 44462bc
+       (2026-12-27) named five first-step stops, four in clkgen; all five completed with 90 ns
+       steps, and with the timer's chain nodes held tt die 11 kept hold high (doc/failures.md). The
+       datasheet's operation section now says what a stopped clock does.
    * - R38
      - The release rows read the loop's settling of the 10 mV step, so release_signal passed or
        failed by where the timer's trip fell in the chop period; no row bounded the charge that
@@ -424,7 +426,7 @@ figures of the run they name.
    * - R39
      - CLK's duty is specified at 50 +- 0.1 %, which a customer cannot hold at a pin.
      - moderate
-     - The ripple-reduction loop of architecture.md, "Ripple-reduction loop".
+     - The ripple-reduction loop of the architecture and budgets, section "Ripple-reduction loop".
      - Row offset_duty_1pct at 49 % and 51 %.
      - Not built yet: the loop is the next step (signoff/pending, rrl).
    * - R40
@@ -538,13 +540,13 @@ figures of the run they name.
    * - R54
      - The plan's injector of the ripple-reduction loop covered about 1 sigma of ota1's offset.
      - serious
-     - +-7 mV of Vos1 with Gm3 <= gm1/100 by degeneration (architecture.md).
+     - +-7 mV of Vos1 with Gm3 <= gm1/100 by degeneration (the architecture and budgets).
      - Row ripple_rrl on every die.
      - Not built yet (signoff/pending, rrl).
    * - R55
      - A gain change in the plan moved the virtual nodes by about 1 V.
      - serious
-     - Each unselected group split half to ip and half to in (architecture.md).
+     - Each unselected group split half to ip and half to in (the architecture and budgets).
      - Row gain_step at both ends of the common-mode range.
      - Not built yet (signoff/pending, pga).
    * - R56

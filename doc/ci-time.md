@@ -1,9 +1,16 @@
 # CI time
 
+## The run of ecc73bc
+
+The clean-clone run of `.ci/run` at commit ecc73bc (2026-12-27, empty HOME, 8 cores, nothing else
+running on the machine) took 56 min: spec check 2880 s, faults check 406 s, the 217 unit tests 23 s.
+Its netlists and benches are those of 6b2621c below, so the difference is the load beside that run.
+The 35 min bound is not met (signoff/pending, ci_time).
+
 ## The run of 6b2621c
 
 The clean-clone run of `.ci/run` at commit 6b2621c (2026-12-26, empty HOME, 8 cores) took 107 min
-against the 35 min bound of architecture.md ("CI time of the modes"), which is not met and stands in
+against the 35 min bound of the architecture and budgets (section "CI time of the modes"), which is not met and stands in
 signoff/pending as ci_time. Its spec check took 5686 s of wall time and its faults check 666 s. One
 to three other ngspice runs (the traps and reruns of doc/failures.md) shared the eight cores for
 most of it, so the figures below run high by up to about a third. Its netlists and benches are those
@@ -62,7 +69,7 @@ Two things add up to this. The machine of this run was slower: 4976b12's glitch 
 alone on it the same day, took 67 s against 33.3 s a run in that commit's own CI run below, and
 the tree of 44462bc took 81 s in the same test, 21 % more (the delay line's capacitors, CMFB2's
 resistor strings, the wider input short and the clock-loss detector). The clock_stop bench added
-four runs of about 10 min; it was taken out with the clock-loss detector after this run. The bound of architecture.md ("CI time of the modes"), at most 35 min,
+four runs of about 10 min; it was taken out with the clock-loss detector after this run. The bound of the architecture and budgets (section "CI time of the modes"), at most 35 min,
 is therefore not met here, and this run cannot be set against the record below without a run of
 the old tree on the same machine.
 

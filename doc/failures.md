@@ -436,6 +436,26 @@ transient operating point. The rows stand in signoff/pending with 'tool:' reason
 figures. The other 50 dc runs, 35 trim dies and 14
 stab runs completed, and every other row was met.
 
+The stops of 44462bc were trapped afterwards on a copy of that commit (`signoff sim
+signoff/ccia.toml dc --corner tt --samples 12 --at full=0 --at cmpoints=0`, and ss_cold with
+`--samples 4`, 2026-12-27; nantrap and the reruns with ngspice alone on copies of the decks it
+wrote). Five runs stopped at the first step of the transient operating point:
+
+| die | first device (nantrap) | 90 ns steps | 37 fF from each chain node to VDD |
+|---|---|---|---|
+| tt 3 | clkgen's XQP2, the detector's hold gate | -0.712 uV | -0.715 uV |
+| tt 6 | clkgen's XTH.XIp, the detector timer's source | 0.649 uV | 0.646 uV |
+| tt 11 | core's X355, ota1 | 0.237 uV | completed, hold at 3.30 V through the run |
+| tt 6, 3.6 V | clkgen's XQP4, the detector's hold gate | 0.428 uV | 0.430 uV |
+| ss_cold 4 | clkgen's XGD2.XMPB, a demodulator NOR | 0.578 uV | 0.577 uV |
+
+The chain capacitors were plain capacitors, which draw no mismatch, so each copy holds the same die.
+In a transient copy of tt die 3's power-up the hold timer's chain nodes reached -4.19 V, so the
+circuit leaves a floating node in these power-ups and the stops are not shown to be the simulator's
+alone. Holding those nodes let tt die 11 power up with the detector keeping hold high, as the two
+ss_cold dies did in CI, so the detector's path to hold has a fault of its own. Both stay open in
+signoff/pending (clock_loss, timer_chain).
+
 ## The hold timer's chain nodes swung far below VSS in a power-up
 Cause: iref's hold timer charges tc through four 0.5u x 100u PMOS in series (XPH1-XPH4, gates on
 VSS). The three nodes between them, th1-th3, carry nothing but those devices' own charge, and a p+
